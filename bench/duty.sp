@@ -1,0 +1,24 @@
+BLURO clock duty cycle at codes 0 and 63
+* ============================================================================
+* duty.sp  whole macro at the ends of the trim range
+* ============================================================================
+
+.include bench/macro.spice
+
+vsupply supply 0 {vdd}
+vlogic  logic  0 {vdd}
+venable en_in  0 {vdd}
+
+* Ring started unbalanced to save settling; post.tcl counts a run only once
+* the ring amplitude has settled.
+.ic v(xdut.outp)={vdd} v(xdut.outn)={vdd-0.25}
+
+.control
+set codes  = ( 0 63 )
+set stop   = 8u
+set prefix = code
+set extra  = (  )
+source bench/runs.control
+.endc
+
+.end

@@ -1,0 +1,49 @@
+BLURO period jitter estimate from delay cell noise
+* ============================================================================
+* jitter.sp  delay cell noise at its crossing and the ring's slope
+* ============================================================================
+* ngspice devices are silent in transient, so the period jitter is an
+* estimate: the delay cell's output noise from .noise at its crossing point,
+* over the ring's crossing slope from a transient, for six crossings a period.
+
+.include bench/macro.spice
+
+* ----------------------------------------------------------------------------
+* Delay cell at its crossing, loaded as in the ring at code 27
+* ----------------------------------------------------------------------------
+vcell    cell_vdd 0 {vdd}
+vcell_en cell_en  0 {vdd}
+xcbias   cell_vdd 0 cell_en cell_nbias cell_seed bluro_bias
+xcross   cell_vdd 0 cell_nbias level_n level_p level_p level_n bluro_stage
+vnoise   cell_inp level_p 0 ac 1
+xcell    cell_vdd 0 cell_nbias cell_inp level_p cell_outp cell_outn bluro_stage
+xnext    cell_vdd 0 cell_nbias cell_outp cell_outn next_p next_n bluro_stage
+vcode_on code_on 0 {vdd}
+xload_p  cell_outp 0 code_on code_on 0 code_on code_on 0 bluro_load
+xload_n  cell_outn 0 code_on code_on 0 code_on code_on 0 bluro_load
+
+* ----------------------------------------------------------------------------
+* Whole macro at code 27 for the slope
+* ----------------------------------------------------------------------------
+vsupply  supply 0 {vdd}
+vlogic   logic  0 {vdd}
+venable  en_in  0 {vdd}
+.ic v(xdut.outp)={vdd} v(xdut.outn)={vdd-0.25}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+noise v(cell_outp, cell_outn) vnoise dec 20 1k 10G
+setplot noise1
+wrdata noise.dat onoise_spectrum
+
+alterparam code = 27
+reset
+save xdut.outp xdut.outn
+tran 1n 8u 0 2n
+let ring = v(xdut.outp) - v(xdut.outn)
+wrdata ring.dat ring
+.endc
+
+.end

@@ -1,0 +1,46 @@
+* ============================================================================
+* macro.spice  bluro with its kit-cell drivers and clk load
+* ============================================================================
+* The deck supplies the nodes supply (main rail source), logic (driver rail)
+* and en_in (enable command), and sets the trim code with alterparam code.
+
+.include cir/bluro.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* code bits
+.param code = 0
+.param c0   = {floor(code / 1)  - 2 * floor(code / 2)}
+.param c1   = {floor(code / 2)  - 2 * floor(code / 4)}
+.param c2   = {floor(code / 4)  - 2 * floor(code / 8)}
+.param c3   = {floor(code / 8)  - 2 * floor(code / 16)}
+.param c4   = {floor(code / 16) - 2 * floor(code / 32)}
+.param c5   = {floor(code / 32) - 2 * floor(code / 64)}
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+rsupply supply vdd 10
+xdut    vdd 0 en t0 t1 t2 t3 t4 t5 clk bluro
+
+* ----------------------------------------------------------------------------
+* Enable and trim code from kit cells
+* ----------------------------------------------------------------------------
+xen     en  en_in    logic 0 sg13g2_buf_1
+vcode0  in0 0 {c0*vdd}
+vcode1  in1 0 {c1*vdd}
+vcode2  in2 0 {c2*vdd}
+vcode3  in3 0 {c3*vdd}
+vcode4  in4 0 {c4*vdd}
+vcode5  in5 0 {c5*vdd}
+xcode0  t0  in0      logic 0 sg13g2_buf_1
+xcode1  t1  in1      logic 0 sg13g2_buf_1
+xcode2  t2  in2      logic 0 sg13g2_buf_1
+xcode3  t3  in3      logic 0 sg13g2_buf_1
+xcode4  t4  in4      logic 0 sg13g2_buf_1
+xcode5  t5  in5      logic 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* clk load: one buf_4 input and 100 fF of wire
+* ----------------------------------------------------------------------------
+xload   clk_out clk  logic 0 sg13g2_buf_4
+xwire   clk 0 cparasitic c=100f

@@ -1,0 +1,24 @@
+BLURO whole macro oscillating at codes 4 and 59
+* ============================================================================
+* osc.sp  whole macro at codes 4 and 59, supply current
+* ============================================================================
+
+.include bench/macro.spice
+
+vsupply supply 0 {vdd}
+vlogic  logic  0 {vdd}
+venable en_in  0 {vdd}
+
+* Ring started unbalanced to save settling; post.tcl counts a run only once
+* the ring amplitude has settled.
+.ic v(xdut.outp)={vdd} v(xdut.outn)={vdd-0.25}
+
+.control
+set codes  = ( 4 59 )
+set stop   = 8u
+set prefix = code
+set extra  = ( i(vsupply) )
+source bench/runs.control
+.endc
+
+.end

@@ -1,0 +1,224 @@
+# ============================================================================
+# post.tcl  figures from the data files of one bench run
+# ============================================================================
+# Usage: tclsh bench/post.tcl MODE [CODE ...]
+# Reads the files a deck wrote into $SIGNOFF_DIR and prints "name = value".
+# Data columns, by position: time, clk, supply at the macro pin, ring
+# differential output, then one more (supply current or en) where the mode
+# needs it. Exits 1 when any figure could not be measured.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc load {name} {
+    return [measure::read_table [file join $::run_dir $name]]
+}
+
+# Trace columns of a macro run: time clk supply ring.
+proc traces {table} {
+    set supply [lindex [measure::column $table 2] end]
+    return [list [measure::column $table 0] [measure::column $table 1] $supply [measure::column $table 3]]
+}
+
+# Settled clock frequency of one code's run, or "" when the ring amplitude
+# has not settled, in which case the run does not count.
+proc settled_frequency {code} {
+    lassign [traces [load code_$code.dat]] times clock supply ring
+    if {![measure::oscillating $times $clock $supply $ring]} {
+        puts "# code $code: ring amplitude not settled, frequency not counted"
+        return ""
+    }
+    return [measure::frequency $times $clock $supply]
+}
+
+# Event time: first sample at which a column passes a share of its final value.
+proc event_time {times values share} {
+    set level [expr {$share * [lindex $values end]}]
+    set edges [measure::crossings $times $values $level rise]
+    if {[llength $edges] == 0} {
+        error "post: the event never happens"
+    }
+    return [lindex $edges 0]
+}
+
+proc mode_frequency {codes} {
+    set complete 1
+    foreach code $codes {
+        set frequency [settled_frequency $code]
+        if {$frequency eq ""} {
+            set complete 0
+            continue
+        }
+        lassign [traces [load code_$code.dat]] times clock supply
+        figure f_code${code}_mhz [expr {$frequency / 1e6}]
+        figure swing_pct [measure::swing $times $clock $supply]
+        figure duty_pct [measure::duty $times $clock $supply]
+        set ::frequencies($code) $frequency
+    }
+    return $complete
+}
+
+proc mode_steps {codes} {
+    set complete [mode_frequency $codes]
+    foreach {lower upper} $codes {
+        if {$upper != $lower + 1} {
+            error "post: steps are taken between adjacent codes, not $lower and $upper"
+        }
+        if {![info exists ::frequencies($lower)] || ![info exists ::frequencies($upper)]} {
+            set complete 0
+            continue
+        }
+        figure step_${lower}_${upper}_pct [measure::step $::frequencies($lower) $::frequencies($upper)]
+    }
+    return $complete
+}
+
+# Mean of a column over the samples from one time to another.
+proc average {times values from to} {
+    set integral 0.0
+    set first ""
+    foreach time $times value $values {
+        if {$time < $from} continue
+        if {$time > $to} break
+        if {$first eq ""} {
+            set first $time
+        } else {
+            set integral [expr {$integral + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$first eq "" || $previous_time <= $first} {
+        error "post: no samples from $from to $to"
+    }
+    return [expr {$integral / ($previous_time - $first)}]
+}
+
+# Supply current over the whole periods at the end of each run.
+proc mode_current {codes} {
+    foreach code $codes {
+        set table [load code_$code.dat]
+        lassign [traces $table] times clock supply
+        set edges [measure::crossings $times $clock [expr {$supply / 2.0}] rise]
+        set edges [measure::last_edges $edges $measure::periods_judged]
+        set current [measure::column $table 4]
+        figure idd_ua [expr {1e6 * abs([average $times $current [lindex $edges 0] [lindex $edges end]])}]
+    }
+    return 1
+}
+
+# Arrival after a supply ramp (its start taken where the rail passes 1%)
+# and after en (where en passes half the rail).
+proc mode_startup {codes} {
+    foreach code $codes {
+        set table [load supply_$code.dat]
+        lassign [traces $table] times clock supply
+        set event [event_time $times [measure::column $table 2] 0.01]
+        figure supply_us [expr {1e6 * [measure::arrival $times $clock $supply $event]}]
+
+        set table [load enable_$code.dat]
+        lassign [traces $table] times clock supply
+        set event [event_time $times [measure::column $table 4] 0.5]
+        figure enable_us [expr {1e6 * [measure::arrival $times $clock $supply $event]}]
+    }
+    return 1
+}
+
+# clk level and supply current over the last 5 us with en low, after
+# stopping on a rising and on a falling clk edge.
+proc mode_enlow {codes} {
+    foreach prefix {rise fall} {
+        foreach code $codes {
+            set table [load ${prefix}_$code.dat]
+            lassign [traces $table] times clock supply
+            set end_time [lindex $times end]
+            lassign [measure::extremes $times $clock [expr {$end_time - 5e-6}] $end_time] low high
+            figure clk_off_pct [expr {100.0 * $high / $supply}]
+            set current [average $times [measure::column $table 4] [expr {$end_time - 5e-6}] $end_time]
+            figure idd_off_ua [expr {1e6 * abs($current)}]
+        }
+    }
+    return 1
+}
+
+# Whether each code oscillates, with the ring amplitude over the last 2 us
+# and the frequency beside it, so that mismatch shows in an analog figure.
+proc mode_cold {codes} {
+    foreach code $codes {
+        lassign [traces [load code_$code.dat]] times clock supply ring
+        set oscillates [measure::oscillating $times $clock $supply $ring]
+        figure oscillates $oscillates
+        set end_time [lindex $times end]
+        lassign [measure::extremes $times $ring [expr {$end_time - 2e-6}] $end_time] low high
+        figure ring_pp_mv [expr {1e3 * ($high - $low)}]
+        if {$oscillates} {
+            figure f_code${code}_mhz [expr {[measure::frequency $times $clock $supply] / 1e6}]
+        }
+    }
+    return 1
+}
+
+# Tail current settled within 2% after the ramp starts (the rail passes 1%)
+# and after en (half the rail). A final current under 1 uA never started.
+proc mode_bias {} {
+    foreach {name column share} {ramp 2 0.01 enable 3 0.5} {
+        set table [load $name.dat]
+        set times [measure::column $table 0]
+        set event [event_time $times [measure::column $table $column] $share]
+        set settled [measure::settling $times [measure::column $table 1] $event 0.02 1e-6]
+        figure start_us [expr {1e6 * $settled}]
+    }
+    return 1
+}
+
+# Period jitter estimate: the delay cell's output noise over the band from
+# a tenth of the clock frequency up, over the ring's crossing slope, for six
+# crossings a period.
+proc mode_jitter {} {
+    set noise [load noise.dat]
+    set ring [load ring.dat]
+    set times [measure::column $ring 0]
+    set values [measure::column $ring 1]
+    set crossings [measure::crossings $times $values 0.0 rise]
+    if {[llength $crossings] < 3} {
+        error "post: ring.dat holds fewer than two periods"
+    }
+    set frequency [expr {1.0 / [measure::mean [measure::periods [lrange $crossings end-2 end]]]}]
+    set density [measure::band_rms [measure::column $noise 0] [measure::column $noise 1] [expr {$frequency / 10}] 1e10]
+    set slope [measure::crossing_slope $times $values]
+    figure noise_uv [expr {1e6 * $density}]
+    figure slope_v_per_us [expr {$slope * 1e-6}]
+    figure period_jitter_ps [expr {1e12 * sqrt(6) * $density / $slope}]
+    return 1
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+if {![info exists env(SIGNOFF_DIR)]} {
+    puts stderr "post: SIGNOFF_DIR is not set"
+    exit 1
+}
+set run_dir $env(SIGNOFF_DIR)
+set codes [lrange $argv 1 end]
+
+if {[catch {
+    switch -- [lindex $argv 0] {
+        frequency {set complete [mode_frequency $codes]}
+        steps     {set complete [mode_steps $codes]}
+        current   {set complete [mode_current $codes]}
+        startup   {set complete [mode_startup $codes]}
+        enlow     {set complete [mode_enlow $codes]}
+        cold      {set complete [mode_cold $codes]}
+        bias      {set complete [mode_bias]}
+        jitter    {set complete [mode_jitter]}
+        default   {error "post: unknown mode '[lindex $argv 0]'"}
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}
+exit [expr {$complete ? 0 : 1}]

@@ -1,0 +1,57 @@
+* ============================================================================
+* bluro_bias.spice  beta-multiplier bias with start-up and ring seed
+* ============================================================================
+
+.subckt bluro_bias vdd vss en nbias seed
+
+* ----------------------------------------------------------------------------
+* Beta multiplier
+* ----------------------------------------------------------------------------
+* The pair runs at half of I_B to stay in weak inversion, and the nbias branch
+* takes a doubled copy from the PMOS mirror. The pair's drains sit about 0.5 V
+* apart, and drain-induced barrier lowering at 2 um lifts the effective ratio
+* well above 8, so R_B is about 56 kOhm instead of V_T ln 8 / 1.35 uA.
+xmn_unit    ngate  ngate  vss    vss  sg13_lv_nmos w=20u  l=2u ng=2   ; W/L 10, weak inversion at 1.35 uA
+xmn_k       pbias  ngate  source vss  sg13_lv_nmos w=160u l=2u ng=16  ; K = 8 against the unit, same finger width
+xrb         source foot   vss         rppd         w=2u   l=435u      ; about 56 kOhm, 1.35 uA per branch at typical
+xmn_cut     foot   en     vss    vss  sg13_lv_nmos w=4u   l=0.13u     ; opens branch two, since the K device leaks at fast with its gate low
+xmp_diode   pbias  pbias  vdd    vdd  sg13_lv_pmos w=10u  l=2u        ; W/L 5 for a low V_SG at slow and cold
+xmp_unit    ngate  pbias  vdd    vdd  sg13_lv_pmos w=10u  l=2u        ; matched to the diode
+xmp_bias    nbias  pbias  vdd    vdd  sg13_lv_pmos w=20u  l=2u ng=2   ; two units in 10 um fingers, since one 20 um finger copies only 1.6
+xmn_bias    nbias  nbias  vss    vss  sg13_lv_nmos w=4u   l=2u        ; shared mirror unit, copied by every tail
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+xmp_enb     enb    en     vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u    ; minimum inverter
+xmn_enb     enb    en     vss    vss  sg13_lv_nmos w=0.15u l=0.13u    ; minimum inverter
+xmp_off     pbias  en     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u    ; holds the mirror off
+xmn_offg    ngate  enb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u    ; clamps the pair gate
+xmn_off     nbias  enb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u    ; clamps nbias and every tail
+
+* ----------------------------------------------------------------------------
+* Start-up latch
+* ----------------------------------------------------------------------------
+* The sense copy charges the run capacitor only once branch two conducts, so
+* the latch flips 0.5 to 1.3 us after the loop starts. This keeps the seed
+* high past the end of a 1 us ramp even where the ramp alone starts the loop.
+xmp_sense   run    pbias  vdd    vdd  sg13_lv_pmos w=0.5u  l=3u       ; about 1/30 of a unit, sets the seed width with xc_run
+xmp_keep    run    runb   vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u    ; holds run high after the flip
+xmp_inv     runb   run    vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u    ; latch inverter
+xmn_inv     runb   run    vss    vss  sg13_lv_nmos w=0.15u l=0.13u    ; latch inverter
+xmn_clear   run    enb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u    ; rearms the latch while disabled
+xc_run      run    vss                cap_cmim     w=7u    l=7u       ; about 75 fF, sets the seed width and holds run low on power-up
+xc_runb     vdd    runb               cap_cmim     w=5u    l=5u       ; lifts runb with the supply on power-up
+
+* ----------------------------------------------------------------------------
+* Seed and injector
+* ----------------------------------------------------------------------------
+xmp_nand_en seedb  en     vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u    ; nand of en and the armed latch
+xmp_nand_rb seedb  runb   vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u    ; nand of en and the armed latch
+xmn_nand_en seedb  en     stack  vss  sg13_lv_nmos w=0.3u  l=0.13u    ; series pair, doubled width
+xmn_nand_rb stack  runb   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u    ; series pair, doubled width
+xmp_seed    seed   seedb  vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u    ; output inverter, drives one ring sink gate
+xmn_seed    seed   seedb  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u    ; output inverter
+xmp_inject  ngate  seedb  vdd    vdd  sg13_lv_pmos w=0.15u l=4u       ; 1 to 2 uA into the pair gate while armed
+
+.ends bluro_bias

@@ -1,0 +1,133 @@
+=====================================
+BLURO design review findings
+=====================================
+
+1 Plan review
+=============
+
+The plan was reviewed by reading before any circuit was designed. The table
+below lists each finding with its failing case, its severity, the fix taken
+into the design and the run that covers it. Runs named as rows are judged by
+``signoff run signoff/bluro.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The mirror-loaded pair can pull its output only to its tail node, about
+       0.75 V at fast, 85 C and 1.32 V, which is above a plain inverter's
+       threshold, so clk sticks.
+     - Serious
+     - The pair drives a current-starved inverter whose trip point is
+       vdd - V_SG,p and whose output swings rail to rail.
+     - Rows buffer_low and buffer_high (bench buffer_dc) at every corner; duty
+       at code 0 and fast.
+   * - R2
+     - With the degenerated device's bulk on vss the loop sets
+       I_B R_B = V_T ln K without the slope factor, and R_L/R_B of 2.8 gives a
+       stage gain near 2, so a three-stage ring may not oscillate.
+     - Serious
+     - R_L/R_B near 4 (R_B near 20 kOhm, I_B near 2.7 uA).
+     - Row stage_gain (bench gain) at every corner; startup_supply at slow,
+       code 63.
+   * - R3
+     - A balanced ring starts only from noise; at code 63, slow and -20 C growth
+       from a microvolt takes about 7 us, which misses 10 us after the bias.
+     - Serious
+     - The bias start-up drives a seed that unbalances one stage until the loop
+       runs, so the ring leaves a known state after every ramp and en edge.
+     - Rows startup_supply and startup_enable at codes 0 and 63; the make
+       target ``startup-reltol`` compares start-up times at reltol 1e-3 and
+       1e-5.
+   * - R4
+     - A clk that goes high once and stays, or a decaying ring started from an
+       initial condition, passes a figure that looks only at clk levels.
+     - Serious
+     - Arrival needs 20 consecutive periods within 5% of the settled period
+       reaching 10% and 90% of vdd to the end of a run of 30 us or more; a run
+       from an initial condition counts only with a settled, non-falling ring
+       amplitude.
+     - Tests arrival-step-and-hold, oscillating-decaying and post-frequency-dying
+       in tests/.
+   * - R5
+     - The kit moves junction capacitance with the MIM and gate oxide against
+       it, and the rppd width delta lies outside every corner, so a load made
+       mostly of MIM and junction loses the trim range.
+     - Serious
+     - 9.3 fF unit, non-MIM share near 0.3 made mostly of an NMOS gate
+       capacitor, 2 um wide resistors.
+     - Rows range_code4 and range_code59 (bench mc_range, 40 samples at slow
+       and fast).
+   * - R6
+     - Off-switch leakage loads each output in proportion to the code's off
+       bits, so the temperature law depends on the code.
+     - Serious
+     - Minimum-length switches sized for R_on C near 1% of R_L C_L, leakage load
+       G R_L under 0.2% at fast and 85 C.
+     - Row trim_leakage (bench leak); model_agreement at codes 0 and 63 once the
+       model exists.
+   * - R7
+     - A 10 um PMOS mirror in the buffer puts picofarads on its gate and cannot
+       follow a 3.8 MHz clock.
+     - Serious
+     - Mirror length at most 1 um, headroom from sizing the pair.
+     - Row duty at code 0 and fast; row buffer_pair_vds at slow.
+   * - R8
+     - A spoilt first window or a missing reference ends the trim with a wrong
+       code and no flag.
+     - Serious
+     - FAIL unless the latched code's count lies within 2500 +/- 15; FAIL and
+       DONE after 256 clk cycles without a reference edge; reset returns to
+       idle with the code cleared.
+     - Not built yet: the trim FSM and its bench cases stand in signoff/pending.
+   * - R9
+     - Bias devices 10 um long put about 100 pF on nbias, which charges too
+       slowly for the start-up budget.
+     - Moderate
+     - Bias and tail devices 1 to 2 um long; the stack margin is simulated.
+     - Rows bias_start and bias_headroom (bench bias) at every corner.
+   * - R10
+     - An unsigned step passes a code that runs faster than its lower neighbour.
+     - Minor
+     - The step is signed, (f(c) - f(c+1)) / f(c).
+     - Tests step-sign and post-steps in tests/.
+
+2 Second review
+===============
+
+A second reading of the plan found the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With en low, nbias at vss turns off the starved inverter's sink and the
+       input switch turns off its PMOS, so its output floats; clk can stay high
+       and the next inverter can draw through-current.
+     - Serious
+     - An NMOS that is on while en is low pulls the starved inverter's output to
+       vss.
+     - Rows enlow_clk and enlow_current (bench enlow), after stopping on a
+       rising and on a falling clk edge, at every corner.
+   * - S2
+     - The trimmed code lives only in the FSM's flip-flops and reset clears it,
+       so after a reset in the field the clock runs at code 0, about 25% fast,
+       with no reference to search again.
+     - Serious
+     - The trim logic gets a stored-code input and a load control that set the
+       code register after reset without a reference, and the datasheet's trim
+       procedure saves the code in the microcontroller's non-volatile memory.
+     - Not built yet: stands with the trim FSM in signoff/pending, with a
+       reset-then-reload case for its bench.

@@ -1,0 +1,265 @@
+# ============================================================================
+# measure.test  known-answer tests of the bench measurements
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench measure.tcl]
+source [file join $here signals.tcl]
+set cases [file join $here cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+test read-missing {a missing data file is an error} -body {
+    measure::read_table [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {*no data file*}
+
+test read-garbled {a field that is not a number is an error} -body {
+    measure::read_table [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-short-row {a row with a missing field is an error} -body {
+    measure::read_table [file join $cases short_row.dat]
+} -returnCodes error -match glob -result {*fields*}
+
+test read-header-only {a file without samples is an error} -body {
+    measure::read_table [file join $cases header_only.dat]
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+test read-no-header {a file without vector names is an error} -body {
+    measure::read_table [file join $cases no_header.dat]
+} -returnCodes error -match glob -result {*not vector names*}
+
+test column-missing {asking for a column the file lacks is an error} -body {
+    set path [makeFile {} two_columns.dat]
+    signals::write $path {time v(clk)} {0 1e-9 2e-9} {0 0.6 1.2}
+    measure::column [measure::read_table $path] 2
+} -returnCodes error -match glob -result {*column 2 is missing*}
+
+test column-order {columns come back in file order} -body {
+    set path [makeFile {} three_columns.dat]
+    signals::write $path {time a b} {0 1} {5 6} {7 8}
+    measure::column [measure::read_table $path] 2
+} -result {7.0000000000e+00 8.0000000000e+00}
+
+# ----------------------------------------------------------------------------
+# Clock figures
+# ----------------------------------------------------------------------------
+test crossings-direction {rising and falling crossings are told apart} -body {
+    set times {0 1 2 3 4}
+    set values {0 1 0 1 0}
+    list [measure::crossings $times $values 0.5 rise] [measure::crossings $times $values 0.5 fall]
+} -result {{0.5 2.5} {1.5 3.5}}
+
+test crossings-bad-direction {an unknown direction is an error} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*neither rise nor fall*}
+
+test frequency-known {a 2.5 MHz clock reads 2.5 MHz} -body {
+    lassign [signals::clock 10e-6 1e-9 2.5e6] times clock
+    near [measure::frequency $times $clock 1.2] 2.5e6 250.0
+} -result 1
+
+test frequency-too-few-periods {fewer than ten whole periods is an error} -body {
+    lassign [signals::clock 3e-6 1e-9 2.5e6] times clock
+    measure::frequency $times $clock 1.2
+} -returnCodes error -match glob -result {*10 needed*}
+
+test duty-known {a 30 percent duty reads 30, not its complement} -body {
+    lassign [signals::clock 10e-6 1e-9 2.5e6 duty 0.3] times clock
+    near [measure::duty $times $clock 1.2] 30.0 0.1
+} -result 1
+
+test duty-complement {a 70 percent duty reads 70} -body {
+    lassign [signals::clock 10e-6 1e-9 2.5e6 duty 0.7] times clock
+    near [measure::duty $times $clock 1.2] 70.0 0.1
+} -result 1
+
+test swing-known {a clock from 0.1 to 1.1 V on 1.2 V swings 83.3 percent} -body {
+    lassign [signals::clock 10e-6 1e-9 2.5e6 low 0.1 high 1.1] times clock
+    near [measure::swing $times $clock 1.2] 83.333 0.01
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Ring amplitude condition
+# ----------------------------------------------------------------------------
+test oscillating-steady {a steady ring oscillates} -body {
+    lassign [signals::clock 12e-6 2e-9 2.56e6] times clock
+    measure::oscillating $times $clock 1.2 [signals::ring $times 2.56e6 0.2 0]
+} -result 1
+
+test oscillating-decaying {a ring decaying with a 6 us time constant does not oscillate} -body {
+    lassign [signals::clock 12e-6 2e-9 2.56e6] times clock
+    measure::oscillating $times $clock 1.2 [signals::ring $times 2.56e6 0.2 -6e-6]
+} -result 0
+
+test oscillating-growing {a ring still growing by e every 2 us has not settled} -body {
+    lassign [signals::clock 12e-6 2e-9 2.56e6] times clock
+    measure::oscillating $times $clock 1.2 [signals::ring $times 2.56e6 1e-4 2e-6]
+} -result 0
+
+test oscillating-stalled-clock {a ring with no clock edges does not oscillate} -body {
+    lassign [signals::clock 12e-6 2e-9 2.56e6 start 20e-6] times clock
+    measure::oscillating $times $clock 1.2 [signals::ring $times 2.56e6 0.2 0]
+} -result 0
+
+# ----------------------------------------------------------------------------
+# Start-up arrival
+# ----------------------------------------------------------------------------
+test arrival-known {a clock that starts 4 us after the event arrives at 4 us} -body {
+    lassign [signals::clock 35e-6 2e-9 2.56e6 start 5e-6] times clock
+    near [measure::arrival $times $clock 1.2 1e-6] 4.0005e-6 2e-9
+} -result 1
+
+test arrival-step-and-hold {a clock that steps once and holds never arrives} -body {
+    set times {}
+    set clock {}
+    for {set index 0} {$index <= 35000} {incr index} {
+        lappend times [expr {$index * 1e-9}]
+        lappend clock [expr {$index < 3000 ? 0.0 : 1.2}]
+    }
+    expr {[measure::arrival $times $clock 1.2 1e-6] > 10e-6}
+} -result 1
+
+test arrival-small-swing {a clock that misses 10 and 90 percent never arrives} -body {
+    lassign [signals::clock 35e-6 2e-9 2.56e6 low 0.3 high 0.9] times clock
+    expr {[measure::arrival $times $clock 1.2 0.0] > 10e-6}
+} -result 1
+
+test arrival-off-period {periods 10 percent fast before 8 us do not count} -body {
+    lassign [signals::clock 8e-6 2e-9 2.816e6 start 2e-6] early_times early_clock
+    lassign [signals::clock 27e-6 2e-9 2.56e6] late_times late_clock
+    set times $early_times
+    set clock $early_clock
+    foreach time [lrange $late_times 1 end] value [lrange $late_clock 1 end] {
+        lappend times [expr {8e-6 + $time}]
+        lappend clock $value
+    }
+    near [measure::arrival $times $clock 1.2 0.0] 8.0005e-6 2e-9
+} -result 1
+
+test arrival-short-run {a run shorter than 30 us after the event is an error} -body {
+    lassign [signals::clock 25e-6 2e-9 2.56e6] times clock
+    measure::arrival $times $clock 1.2 0.0
+} -returnCodes error -match glob -result {*30.0 us needed*}
+
+# ----------------------------------------------------------------------------
+# Bias settling
+# ----------------------------------------------------------------------------
+test settling-known {a 1 us exponential settles to 2 percent in 3.91 us} -body {
+    set times {}
+    set current {}
+    for {set index 0} {$index <= 20000} {incr index} {
+        set time [expr {$index * 2e-9}]
+        lappend times $time
+        lappend current [expr {$time < 1e-6 ? 0.0 : 2.7e-6 * (1 - exp(-($time - 1e-6) / 1e-6))}]
+    }
+    near [measure::settling $times $current 1e-6 0.02 1e-6] 3.912e-6 5e-9
+} -result 1
+
+test settling-never-started {a current that stays under the floor never settles} -body {
+    set times {}
+    set current {}
+    for {set index 0} {$index <= 20000} {incr index} {
+        lappend times [expr {$index * 2e-9}]
+        lappend current 1e-9
+    }
+    near [measure::settling $times $current 1e-6 0.02 1e-6] 39e-6 1e-12
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+test step-known {31 at 2.56 MHz and 32 at 2.54 MHz is a step of +0.781 percent} -body {
+    near [measure::step 2.56e6 2.54e6] 0.78125 1e-6
+} -result 1
+
+test step-sign {a code faster than its lower neighbour gives a negative step} -body {
+    expr {[measure::step 2.54e6 2.5578e6] < 0}
+} -result 1
+
+test count-known {2.56 MHz counts 2500 in the window} -body {
+    measure::count 2.56e6
+} -result 2500
+
+test nearer-both-orders {the nearer of two codes wins in either order} -body {
+    list [measure::nearer 27 2508 28 2497 2500] [measure::nearer 28 2497 27 2508 2500]
+} -result {28 28}
+
+test nearer-other-order {the nearer of two codes wins when it comes first} -body {
+    list [measure::nearer 27 2502 28 2491 2500] [measure::nearer 28 2491 27 2502 2500]
+} -result {27 27}
+
+proc law {base step code} {
+    expr {$base / (1.0 + $step * $code)}
+}
+
+test search-known {the search finds the code nearest 2.56 MHz} -body {
+    set codes {}
+    foreach base {2.9e6 3.2e6 2.6e6} {
+        set found [measure::search [list law $base 0.0093]]
+        set best 0
+        for {set code 0} {$code < 64} {incr code} {
+            if {abs([law $base 0.0093 $code] - 2.56e6) < abs([law $base 0.0093 $best] - 2.56e6)} {
+                set best $code
+            }
+        }
+        lappend codes [expr {$found == $best}]
+    }
+    set codes
+} -result {1 1 1}
+
+test search-ends {an out-of-range part ends at code 0 or 63} -body {
+    list [measure::search [list law 2.0e6 0.0093]] [measure::search [list law 9.0e6 0.0093]]
+} -result {0 63}
+
+test relative-difference-order {the difference is taken of the larger figure in either order} -body {
+    list [measure::relative_difference 4.0 5.0] [measure::relative_difference 5.0 4.0]
+} -result {20.0 20.0}
+
+test relative-difference-zero {two zero figures cannot be compared} -body {
+    measure::relative_difference 0 0
+} -returnCodes error -match glob -result {*both figures are zero*}
+
+test deviation-sign {a fast part deviates upward} -body {
+    near [measure::deviation 2.5856e6 2.56e6] 1.0 1e-9
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+test band-rms-white {1 uV per root hertz over 1 MHz is 1 mV rms} -body {
+    set frequencies {}
+    set densities {}
+    for {set index 0} {$index <= 200} {incr index} {
+        lappend frequencies [expr {$index * 1e4}]
+        lappend densities 1e-6
+    }
+    near [measure::band_rms $frequencies $densities 0 1e6] 1e-3 1e-9
+} -result 1
+
+test band-rms-empty {a band with no samples is an error} -body {
+    measure::band_rms {1e3 1e4} {1e-6 1e-6} 1e6 1e7
+} -returnCodes error -match glob -result {*no noise*}
+
+test crossing-slope-sine {a 0.2 V, 2.56 MHz sine crosses zero at 3.217 V/us} -body {
+    set times {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        lappend times [expr {$index * 1e-9}]
+    }
+    set values [signals::ring $times 2.56e6 0.2 0]
+    near [measure::crossing_slope $times $values] 3.217e6 0.01e6
+} -result 1
+
+test crossing-slope-flat {a signal that never crosses zero is an error} -body {
+    measure::crossing_slope {0 1 2} {0.1 0.2 0.3}
+} -returnCodes error -match glob -result {*fewer than twice*}
+
+cleanupTests
