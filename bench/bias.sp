@@ -39,11 +39,11 @@ xr3       vdd  drain3  0  rppd  w=2u  l=300u
 xr4       vdd  drain4  0  rppd  w=2u  l=300u
 xr5       vdd  drain5  0  rppd  w=2u  l=300u
 vprobe    load1  drain1  0
-xm1       drain1  nbias  0  0  sg13_lv_nmos  w=4u  l=2u
-xm2       drain2  nbias  0  0  sg13_lv_nmos  w=4u  l=2u
-xm3       drain3  nbias  0  0  sg13_lv_nmos  w=4u  l=2u
-xm4       drain4  nbias  0  0  sg13_lv_nmos  w=4u  l=2u
-xm5       drain5  nbias  0  0  sg13_lv_nmos  w=4u  l=2u
+xm1       drain1  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
+xm2       drain2  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
+xm3       drain3  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
+xm4       drain4  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
+xm5       drain5  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
 
 * Ring seed sink
 xrseed    vdd  sink  0  rppd  w=2u  l=600u

@@ -19,7 +19,7 @@ xinvert  clk_n   clk logic 0 sg13g2_inv_1
 xselect  clk_ff  clk clk_n select logic 0 sg13g2_mux2_1
 xflop    stopped en_in clk_ff stop reset_b logic 0 sg13g2_dfrbp_1
 
-.ic v(xdut.outp)={vdd} v(xdut.outn)={vdd-0.25}
+.ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
 
 .control
 set codes  = ( 0 )

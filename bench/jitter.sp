@@ -28,7 +28,7 @@ xload_n  cell_outn 0 code_on code_on 0 code_on code_on 0 bluro_load
 vsupply  supply 0 {vdd}
 vlogic   logic  0 {vdd}
 venable  en_in  0 {vdd}
-.ic v(xdut.outp)={vdd} v(xdut.outn)={vdd-0.25}
+.ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
 
 .control
 set wr_singlescale

@@ -72,7 +72,7 @@ proc code_frequency {code {vdd 1.2} {temp 27}} {
 vsupply supply 0 {vdd}
 vlogic  logic  0 {vdd}
 venable en_in  0 {vdd}
-.ic v(xdut.outp)={vdd} v(xdut.outn)={vdd-0.25}
+.ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
 
 .control
 set codes  = ( @CODE@ )

@@ -18,7 +18,7 @@ xmn_cut     foot   en     vss    vss  sg13_lv_nmos w=4u   l=0.13u     ; opens br
 xmp_diode   pbias  pbias  vdd    vdd  sg13_lv_pmos w=10u  l=2u        ; W/L 5 for a low V_SG at slow and cold
 xmp_unit    ngate  pbias  vdd    vdd  sg13_lv_pmos w=10u  l=2u        ; matched to the diode
 xmp_bias    nbias  pbias  vdd    vdd  sg13_lv_pmos w=20u  l=2u ng=2   ; two units in 10 um fingers, since one 20 um finger copies only 1.6
-xmn_bias    nbias  nbias  vss    vss  sg13_lv_nmos w=4u   l=2u        ; shared mirror unit, copied by every tail
+xmn_bias    nbias  nbias  vss    vss  sg13_lv_nmos w=8u   l=4u        ; shared mirror unit, 32 um2 so each copy matches within about 1.5%
 
 * ----------------------------------------------------------------------------
 * Enable

@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 * tail
-xtail    tail    nbias   vss   vss   sg13_lv_nmos  w=4u    l=2u    ; exact copy of the nbias diode, so the tail carries I_B
+xtail    tail    nbias   vss   vss   sg13_lv_nmos  w=8u    l=4u    ; exact copy of the nbias diode, so the tail carries I_B
 
 * pair
 xinn     mirror  inn     tail  vss   sg13_lv_nmos  w=0.8u  l=4u    ; W/L 0.2 lifts V_GS above the mirror's V_SG for drain headroom, 3.2 um2 keeps the offset near 5 mV rms
@@ -24,7 +24,7 @@ xmirror  drive   mirror  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ; matched hal
 * ----------------------------------------------------------------------------
 
 xpull    starve  drive   vdd   vdd   sg13_lv_pmos  w=8u    l=1u    ; twice the mirror's W/L at the same length, so it meets the sink current exactly where the pair balances
-xsink    starve  nbias   vss   vss   sg13_lv_nmos  w=4u    l=2u    ; exact copy of the nbias diode, limits the stage to I_B
+xsink    starve  nbias   vss   vss   sg13_lv_nmos  w=8u    l=4u    ; exact copy of the nbias diode, limits the stage to I_B
 
 * ----------------------------------------------------------------------------
 * Clock inverters
