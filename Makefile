@@ -11,7 +11,6 @@ CONFIG  := signoff/bluro.toml
 # Whole macro at typical: frequency at codes 4 and 59, supply current
 # ----------------------------------------------------------------------------
 run:
-	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(SIGNOFF) sim $(CONFIG) current --corner tt
 
 # ----------------------------------------------------------------------------

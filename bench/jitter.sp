@@ -25,9 +25,12 @@ xload_n  cell_outn 0 code_on code_on 0 code_on code_on 0 bluro_load
 * ----------------------------------------------------------------------------
 * Whole macro at code 27 for the slope
 * ----------------------------------------------------------------------------
-vsupply  supply 0 {vdd}
-vlogic   logic  0 {vdd}
-venable  en_in  0 {vdd}
+* The macro's rails stay at 0 V for the noise analysis, whose operating
+* point would otherwise have to solve the balanced ring.
+.param macro_on = 0
+vsupply  supply 0 {macro_on * vdd}
+vlogic   logic  0 {macro_on * vdd}
+venable  en_in  0 {macro_on * vdd}
 .ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
 
 .control
@@ -39,6 +42,7 @@ setplot noise1
 wrdata noise.dat onoise_spectrum
 
 alterparam code = 27
+alterparam macro_on = 1
 reset
 save xdut.outp xdut.outn
 tran 1n 8u 0 2n

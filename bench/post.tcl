@@ -23,17 +23,6 @@ proc traces {table} {
     return [list [measure::column $table 0] [measure::column $table 1] $supply [measure::column $table 3]]
 }
 
-# Settled clock frequency of one code's run, or "" when the ring amplitude
-# has not settled, in which case the run does not count.
-proc settled_frequency {code} {
-    lassign [traces [load code_$code.dat]] times clock supply ring
-    if {![measure::oscillating $times $clock $supply $ring]} {
-        puts "# code $code: ring amplitude not settled, frequency not counted"
-        return ""
-    }
-    return [measure::frequency $times $clock $supply]
-}
-
 # Event time: first sample at which a column passes a share of its final value.
 proc event_time {times values share} {
     set level [expr {$share * [lindex $values end]}]
@@ -44,15 +33,18 @@ proc event_time {times values share} {
     return [lindex $edges 0]
 }
 
+# Settled frequency, swing and duty of each code's run. A run whose ring
+# amplitude has not settled does not count and gives no figures.
 proc mode_frequency {codes} {
     set complete 1
     foreach code $codes {
-        set frequency [settled_frequency $code]
-        if {$frequency eq ""} {
+        lassign [traces [load code_$code.dat]] times clock supply ring
+        if {![measure::oscillating $times $clock $supply $ring]} {
+            puts "# code $code: ring amplitude not settled, frequency not counted"
             set complete 0
             continue
         }
-        lassign [traces [load code_$code.dat]] times clock supply
+        set frequency [measure::frequency $times $clock $supply]
         figure f_code${code}_mhz [expr {$frequency / 1e6}]
         figure swing_pct [measure::swing $times $clock $supply]
         figure duty_pct [measure::duty $times $clock $supply]
@@ -97,8 +89,10 @@ proc average {times values from to} {
     return [expr {$integral / ($previous_time - $first)}]
 }
 
-# Supply current over the whole periods at the end of each run.
+# Supply current over the whole periods at the end of each run, beside
+# each run's frequency figures.
 proc mode_current {codes} {
+    set complete [mode_frequency $codes]
     foreach code $codes {
         set table [load code_$code.dat]
         lassign [traces $table] times clock supply
@@ -107,7 +101,7 @@ proc mode_current {codes} {
         set current [measure::column $table 4]
         figure idd_ua [expr {1e6 * abs([average $times $current [lindex $edges 0] [lindex $edges end]])}]
     }
-    return 1
+    return $complete
 }
 
 # Arrival after a supply ramp (its start taken where the rail passes 1%)

@@ -33,7 +33,9 @@ into the design and the run that covers it. Runs named as rows are judged by
        I_B R_B = V_T ln K without the slope factor, and R_L/R_B of 2.8 gives a
        stage gain near 2, so a three-stage ring may not oscillate.
      - Serious
-     - R_L/R_B near 4 (R_B near 20 kOhm, I_B near 2.7 uA).
+     - The swing is set by I_T R_L against I_B R_B. As built, the pair runs at
+       half of I_B, drain-induced barrier lowering lifts its effective ratio,
+       and R_B is about 56 kOhm, which gives a stage gain of 3.1 to 3.3.
      - Row stage_gain (bench gain) at every corner; startup_supply at slow,
        code 63.
    * - R3
@@ -60,8 +62,10 @@ into the design and the run that covers it. Runs named as rows are judged by
        it, and the rppd width delta lies outside every corner, so a load made
        mostly of MIM and junction loses the trim range.
      - Serious
-     - 9.3 fF unit, non-MIM share near 0.3 made mostly of an NMOS gate
-       capacitor, 2 um wide resistors.
+     - A unit near 0.91% of the code-0 load, a non-MIM share near 0.33 made
+       mostly of an NMOS gate capacitor, 2 um wide resistors. The unit is
+       13.04 fF rather than 9.3 fF, because the stage delay is about
+       0.46 R_L C_L and the loads were scaled to keep 2.56 MHz near code 27.
      - Rows range_code4 and range_code59 (bench mc_range, 40 samples at slow
        and fast).
    * - R6
@@ -90,7 +94,10 @@ into the design and the run that covers it. Runs named as rows are judged by
      - Bias devices 10 um long put about 100 pF on nbias, which charges too
        slowly for the start-up budget.
      - Moderate
-     - Bias and tail devices 1 to 2 um long; the stack margin is simulated.
+     - Bias devices 2 um long; the stack margin is simulated. The mirror unit
+       on nbias is 8u/4u, because its mismatch set most of the frequency
+       spread, and it loads nbias with about 1.7 pF, which the bias charges
+       in well under a microsecond.
      - Rows bias_start and bias_headroom (bench bias) at every corner.
    * - R10
      - An unsigned step passes a code that runs faster than its lower neighbour.

@@ -106,8 +106,8 @@ test post-current {a constant 20 uA reads 20 uA} -body {
         $times $clock [signals::constant $times 1.2] [signals::ring $times 2.56e6 0.2 0] \
         [signals::constant $times -20e-6]
     lassign [run_post $folder current 0] status output
-    list $status [figure_of $output idd_ua]
-} -result {0 20}
+    list $status [figure_of $output idd_ua] [expr {abs([figure_of $output f_code0_mhz] - 2.56) < 0.001}]
+} -result {0 20 1}
 
 test post-startup {clocks that start 3 and 5 us after their events} -body {
     set folder [fresh_folder startup]
