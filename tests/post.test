@@ -22,10 +22,8 @@ proc run_post {folder args} {
 }
 
 proc fresh_folder {name} {
-    set folder [file join [temporaryDirectory] $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
+    removeDirectory $name
+    return [makeDirectory $name]
 }
 
 # A macro run of one code: clock, supply, ring.

@@ -43,3 +43,6 @@ In the first whole sign-off run, code 4 at slow fell to 2.550 MHz in one of 40 m
 
 ### 3.1 Duty cycle margin under mismatch
 With ten fixed-seed mismatch samples the buffer's rise and fall delays differed by up to 13.3 ns at slow, beyond the 10 ns planned, and the duty cycle spread with a sigma near 1.2% about 48.7% at slow. Not fixed in this cut: the duty row is met at every corner without mismatch, and a larger pair and mirror would trade headroom and delay for it.
+
+### 3.2 Power-down current close to its limit at fast
+With en low at fast, 85 C and 1.32 V the macro draws 0.99 uA against the 1 uA limit of its own enlow_current row. An operating point of the macro at fast with en low put 0.68 uA in gate tunnelling through the six output gate capacitors (113 nA each) and 0.27 uA in the four mirror copies on nbias (68 nA each). The gate current also flows while the ring runs, set by each output's common level, which the trim code does not move. Not fixed in this cut: a gate capacitor of thicker oxide, or a series switch on en under each tail, would remove most of it.
