@@ -34,28 +34,17 @@ xwire  clk    0      cparasitic c=100f
 save v(vdd) v(clk) v(xdut.starve) v(xdut.drive) v(xdut.mirror) v(xdut.tail)
 
 * transfer sweep
+set wr_singlescale
+set wr_vecnames
 dc vdiff -0.21 0.21 1m
-let supply  = v(vdd)[0]
-let out_pct = 100*v(xdut.starve)/supply
-let clk_pct = 100*v(clk)/supply
-let out_min = vecmin(out_pct)
-let out_max = vecmax(out_pct)
-let clk_min = vecmin(clk_pct)
-let clk_max = vecmax(clk_pct)
-echo "out_min_pct = $&out_min"
-echo "out_max_pct = $&out_max"
-echo "clk_min_pct = $&clk_min"
-echo "clk_max_pct = $&clk_max"
+wrdata transfer.dat v(xdut.starve) v(vdd)
 
-* pair headroom at the crossing
+* pair headroom at the crossing, both halves
 op
 let vds_mirror = v(xdut.mirror) - v(xdut.tail)
 let vds_drive  = v(xdut.drive) - v(xdut.tail)
-let pair_vds   = vds_mirror
-if vds_drive < vds_mirror
-  let pair_vds = vds_drive
-end
-echo "pair_vds_v = $&pair_vds"
+echo "pair_vds_v = $&vds_mirror"
+echo "pair_vds_v = $&vds_drive"
 .endc
 
 .end

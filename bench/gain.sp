@@ -19,19 +19,20 @@ xstage  vdd 0 nbias inp level_p outp outn bluro_stage
 xnext   vdd 0 nbias outp outn next_p next_n bluro_stage
 
 .control
+set wr_singlescale
+set wr_vecnames
 dc vinp -1m 1m 2m
 let seed_level = v(seed)[0]
 let crossing = v(level_p)[0]
 let output = v(outp) - v(outn)
-let gain = (output[1] - output[0]) / 2m
 
 * An operating point with the start-up still armed carries its injected
-* current, so it gives no figure.
+* current, so it writes no data and gives no figure.
 if seed_level > 0.1
   echo "gain bench: bias start-up armed at the operating point, no figure"
 else
   echo "crossing_v = $&crossing"
-  echo "stage_gain = $&gain"
+  wrdata gain.dat output
 end
 .endc
 .end

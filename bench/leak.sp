@@ -40,15 +40,11 @@ set plate_start = $&plate
 alterparam start = $plate_start
 reset
 
-* load over the last 18 whole periods
-* G = 2 P / A^2, P the mean of (v - mean v) i at the array pin over whole periods, which drops any plate drift
+* load over the last whole periods, measured by post.tcl
+set wr_singlescale
+set wr_vecnames
 tran 1n 19.53125u 0 2n
-meas tran centre avg v(out) from=12.5u to=19.53125u
-meas tran span   pp  v(out) from=12.5u to=19.53125u
-let power = (v(out) - centre) * (-i(vdrive))
-meas tran taken avg power from=12.5u to=19.53125u
-let amplitude = span/2
-let load = 100 * 80k * 2*taken/(amplitude*amplitude)
-echo leak_load_pct = $&load
+let delivered = -i(vdrive)
+wrdata leak.dat v(out) delivered
 .endc
 .end

@@ -350,6 +350,69 @@ proc measure::deviation {frequency_hz reference_hz} {
 }
 
 # ----------------------------------------------------------------------------
+# Small-signal and load figures
+# ----------------------------------------------------------------------------
+
+# Slope between the first and last points of a two-point or longer sweep.
+proc measure::slope {inputs outputs} {
+    set run [expr {[lindex $inputs end] - [lindex $inputs 0]}]
+    if {$run == 0} {
+        error "measure: the sweep does not move its input"
+    }
+    return [expr {([lindex $outputs end] - [lindex $outputs 0]) / $run}]
+}
+
+# Equivalent conductance of a load driven with a sine: G = 2 P / A^2, with
+# P the mean of (v - mean v) i over the last count whole periods, so that a
+# steady drift of the mean drops out, and A half the peak-to-peak voltage.
+# i is the current delivered into the load.
+proc measure::conductance {times volts currents count} {
+    lassign [extremes $times $volts [lindex $times 0] [lindex $times end]] low high
+    set edges [last_edges [crossings $times $volts [expr {($low + $high) / 2.0}] rise] $count]
+    set from [lindex $edges 0]
+    set to [lindex $edges end]
+
+    lassign [window $times $from $to $volts $currents] window_times window_volts window_currents
+    set mean_volt [time_average $window_times $window_volts]
+    set power [time_average $window_times [lmap volt $window_volts current $window_currents {
+        expr {($volt - $mean_volt) * $current}
+    }]]
+    lassign [extremes $window_times $window_volts $from $to] low high
+    set amplitude [expr {($high - $low) / 2.0}]
+    if {$amplitude <= 0} {
+        error "measure: the drive has no swing"
+    }
+    return [expr {2.0 * $power / ($amplitude * $amplitude)}]
+}
+
+# The samples from one time to another: their times, then each column.
+proc measure::window {times from to args} {
+    set first [lsearch -bisect -real $times $from]
+    if {$first < 0 || [lindex $times $first] < $from} {
+        incr first
+    }
+    set last [lsearch -bisect -real $times $to]
+    set result [list [lrange $times $first $last]]
+    foreach column $args {
+        lappend result [lrange $column $first $last]
+    }
+    return $result
+}
+
+# Trapezoidal time average of sampled values.
+proc measure::time_average {times values} {
+    if {[llength $times] < 2 || [lindex $times end] <= [lindex $times 0]} {
+        error "measure: fewer than two samples to average"
+    }
+    set integral 0.0
+    foreach start [lrange $times 0 end-1] stop [lrange $times 1 end] \
+            first [lrange $values 0 end-1] second [lrange $values 1 end] {
+        set integral [expr {$integral + 0.5 * ($first + $second) * ($stop - $start)}]
+    }
+    return [expr {$integral / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 

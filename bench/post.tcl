@@ -70,23 +70,7 @@ proc mode_steps {codes} {
 
 # Mean of a column over the samples from one time to another.
 proc average {times values from to} {
-    set integral 0.0
-    set first ""
-    foreach time $times value $values {
-        if {$time < $from} continue
-        if {$time > $to} break
-        if {$first eq ""} {
-            set first $time
-        } else {
-            set integral [expr {$integral + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    if {$first eq "" || $previous_time <= $first} {
-        error "post: no samples from $from to $to"
-    }
-    return [expr {$integral / ($previous_time - $first)}]
+    return [measure::time_average {*}[measure::window $times $from $to $values]]
 }
 
 # Supply current over the whole periods at the end of each run, beside
@@ -168,6 +152,36 @@ proc mode_bias {} {
     return 1
 }
 
+# Delay cell gain from a sweep of one input about the crossing.
+proc mode_gain {} {
+    set table [load gain.dat]
+    figure stage_gain [measure::slope [measure::column $table 0] [measure::column $table 1]]
+    return 1
+}
+
+# Buffer output extremes over a sweep of the differential input, as shares
+# of the supply.
+proc mode_transfer {} {
+    set table [load transfer.dat]
+    set supply [lindex [measure::column $table 2] 0]
+    set output [measure::column $table 1]
+    figure out_min_pct [expr {100.0 * [tcl::mathfunc::min {*}$output] / $supply}]
+    figure out_max_pct [expr {100.0 * [tcl::mathfunc::max {*}$output] / $supply}]
+    return 1
+}
+
+# Leakage load of a trim array as G R_L in percent, over the last 18 whole
+# periods of its sine drive; the argument is R_L in ohms.
+proc mode_leak {arguments} {
+    if {[llength $arguments] != 1 || ![string is double -strict [lindex $arguments 0]]} {
+        error "post: leak takes the load resistance in ohms"
+    }
+    set table [load leak.dat]
+    set conductance [measure::conductance [measure::column $table 0] [measure::column $table 1] [measure::column $table 2] 18]
+    figure leak_load_pct [expr {100.0 * $conductance * [lindex $arguments 0]}]
+    return 1
+}
+
 # Period jitter estimate: the delay cell's output noise over the band from
 # a tenth of the clock frequency up, over the ring's crossing slope, for six
 # crossings a period.
@@ -209,6 +223,9 @@ if {[catch {
         cold      {set complete [mode_cold $codes]}
         bias      {set complete [mode_bias]}
         jitter    {set complete [mode_jitter]}
+        gain      {set complete [mode_gain]}
+        transfer  {set complete [mode_transfer]}
+        leak      {set complete [mode_leak $codes]}
         default   {error "post: unknown mode '[lindex $argv 0]'"}
     }
 } message]} {

@@ -233,6 +233,59 @@ test deviation-sign {a fast part deviates upward} -body {
 } -result 1
 
 # ----------------------------------------------------------------------------
+# Small-signal and load figures
+# ----------------------------------------------------------------------------
+test window-known {the window holds exactly the samples between its ends} -body {
+    measure::window {0 1 2 3 4} 0.5 3 {10 11 12 13 14}
+} -result {{1 2 3} {11 12 13}}
+
+test time-average-known {a ramp from 0 to 2 averages 1} -body {
+    measure::time_average {0 1 2} {0 1 2}
+} -result 1.0
+
+test time-average-empty {an empty window cannot be averaged} -body {
+    measure::time_average {} {}
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+test slope-known {a sweep from -1 to +1 mV that moves 6.6 mV has a slope of 3.3} -body {
+    near [measure::slope {-1e-3 1e-3} {-3.3e-3 3.3e-3}] 3.3 1e-9
+} -result 1
+
+test slope-sign {an inverting sweep has a negative slope} -body {
+    expr {[measure::slope {-1e-3 1e-3} {3.3e-3 -3.3e-3}] < 0}
+} -result 1
+
+test slope-flat {a sweep that does not move its input is an error} -body {
+    measure::slope {1e-3 1e-3} {0 1}
+} -returnCodes error -match glob -result {*does not move*}
+
+# A sine of 60 mV about 1.065 V at 2.56 MHz into a load.
+proc drive {} {
+    set times {}
+    for {set index 0} {$index <= 20000} {incr index} {
+        lappend times [expr {$index * 1e-9}]
+    }
+    set volts [lmap value [signals::ring $times 2.56e6 0.06 0] {expr {1.065 + $value}}]
+    return [list $times $volts]
+}
+
+test conductance-resistor {80 MOhm reads 12.5 nS, so G R_L is 0.1% of 80 kOhm} -body {
+    lassign [drive] times volts
+    set currents [lmap volt $volts {expr {($volt - 1.065) / 80e6}}]
+    near [expr {100 * 80e3 * [measure::conductance $times $volts $currents 18]}] 0.1 1e-4
+} -result 1
+
+test conductance-capacitor {a 1 pF capacitor takes no power} -body {
+    lassign [drive] times volts
+    set currents [lmap time $times {expr {1e-12 * 0.06 * 2 * acos(-1) * 2.56e6 * cos(2 * acos(-1) * 2.56e6 * $time)}}]
+    expr {abs(100 * 80e3 * [measure::conductance $times $volts $currents 18]) < 0.001}
+} -result 1
+
+test conductance-flat {a drive with no swing is an error} -body {
+    measure::conductance {0 1e-9 2e-9} {1 1 1} {0 0 0} 18
+} -returnCodes error -match glob -result {*0 whole periods*}
+
+# ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 test band-rms-white {1 uV per root hertz over 1 MHz is 1 mV rms} -body {

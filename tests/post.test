@@ -155,6 +155,25 @@ test post-bias-dead {a bias that never starts after en fails by the run length} 
     list $status [expr {[lindex [split $output \n] 1 2] > 30}]
 } -result {0 1}
 
+test post-gain {a sweep of 2 mV that moves the output 6.5 mV reads a gain of 3.25} -body {
+    set folder [fresh_folder gain]
+    signals::write [file join $folder gain.dat] {v-sweep v(output)} {-1e-3 1e-3} {-3.25e-3 3.25e-3}
+    run_post $folder gain
+} -result {0 {stage_gain = 3.25}}
+
+test post-transfer {an output from 0.012 to 1.188 V on 1.2 V spans 1 to 99 percent} -body {
+    set folder [fresh_folder transfer]
+    signals::write [file join $folder transfer.dat] {v-sweep v(starve) v(vdd)} \
+        {-0.21 0 0.21} {0.012 0.6 1.188} {1.2 1.2 1.2}
+    run_post $folder transfer
+} -result {0 {out_min_pct = 1
+out_max_pct = 99}}
+
+test post-leak-no-resistance {the leak mode needs the load resistance} -body {
+    set folder [fresh_folder leak]
+    lindex [run_post $folder leak] 0
+} -result 1
+
 test post-enlow {a clk that stops high is seen, one that stops low is not} -body {
     set folder [fresh_folder enlow]
     lassign [signals::clock 20e-6 2e-9 2.56e6] times clock
