@@ -35,7 +35,7 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the CI run of commit a1b2be8 on 2026-12-20 (`signoff run signoff/bluro.toml`, last line SIGNOFF OPEN), and every one of them is from the schematic with estimated wire loads, because no layout is drawn yet. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds that run's whole table.
+The figures below come from the CI run of commit d44a87b on 2026-12-20 (`signoff run signoff/bluro.toml`, last line SIGNOFF OPEN), and every one of them is from the schematic with estimated wire loads, because no layout is drawn yet. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds that run's whole table.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -60,7 +60,7 @@ The figures below come from the CI run of commit a1b2be8 on 2026-12-20 (`signoff
 
 The search_error and model_agreement rows wait for the real-number model, and the fsm and flow rows wait for the trim logic. signoff/pending lists them with every other part not yet built. The design's own rows are all met: stage gain at least 3.13, the buffer's DC output from 0.003% to 98.3% of vdd, its pair drain-source voltage at least 0.14 V, the trim array's leakage load at most 0.165% (at fast), the bias stack margin at least 0.32 V, and with en low a clk level of at most 0.0005% of vdd and a supply current of at most 0.99 uA (at fast, against 1 uA). In that run, the code 4 transient of mismatch sample 35 at slow reached its operating point only through ngspice's transient fallback. Its ring amplitude check passed, so its figure (2.643 MHz) counts.
 
-The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% (runs/startup_reltol.txt). One 8 us transient of the whole macro at typical, code 27, took 15.2 s of CPU (ngspice alone on the osc bench's generated deck, timed with /usr/bin/time), against a plan of 20 s, and the whole CI run took 21.5 minutes on 8 cores, 139 CPU minutes.
+The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% (runs/startup_reltol.txt). One 8 us transient of the whole macro at typical, code 27, took 15.2 s of CPU (ngspice alone on the osc bench's generated deck, timed with /usr/bin/time), against a plan of 20 s, and the whole CI run took 20.3 minutes on 8 cores, 137 CPU minutes.
 
 ## 4 Use
 
@@ -91,5 +91,6 @@ The source is kept one block to a file and one folder to a kind of source.
 | cir | SPICE subcircuits: bias, delay cell and ring, trim array, output load, core, buffer and the top level |
 | bench | ngspice decks, the shared transient script, and the Tcl measurement, post-processing, trim search and tolerance scripts |
 | signoff | Sign-off configuration, the locked copy of the specification's limits, and the pending list |
-| doc | Design review table and design failure notes |
+| doc | Design review table, design failure notes, and the results table that `make results` writes from a sign-off run |
+| runs | Recorded results of the longer make targets |
 | tests | Tests of the measurements, their input cases and the planted fault patches |
