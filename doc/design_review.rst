@@ -8,7 +8,8 @@ BLURO design review findings
 The plan was reviewed by reading before any circuit was designed. The table
 below lists each finding with its failing case, its severity, the fix taken
 into the design and the run that covers it. Runs named as rows are judged by
-``signoff run signoff/bluro.toml``.
+``signoff run signoff/bluro.toml``, and the figures quoted come from its CI
+run of commit d44a87b on the schematic.
 
 .. list-table::
    :header-rows: 1

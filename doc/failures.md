@@ -1,6 +1,6 @@
 # BLURO design failures
 
-Each note gives a failure met while designing, its cause and its fix.
+Each note gives a failure met while designing, its cause and its fix. The figures come from development runs of the block and macro benches on the schematic (`signoff sim` at the corner named), except where a note names a whole sign-off run.
 
 ## 1 Bias
 
