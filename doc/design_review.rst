@@ -97,8 +97,8 @@ run of commit d44a87b on the schematic.
      - Moderate
      - Bias devices 2 um long; the stack margin is simulated. The mirror unit
        on nbias is 8u/4u, because its mismatch set most of the frequency
-       spread, and it loads nbias with about 1.7 pF, which the bias charges
-       in well under a microsecond.
+       spread. It loads nbias with an estimated 1.7 pF, and bias_start stays
+       under 2 us.
      - Rows bias_start and bias_headroom (bench bias) at every corner.
    * - R10
      - An unsigned step passes a code that runs faster than its lower neighbour.
