@@ -37,7 +37,7 @@ In this kit a 0.15 um minimum-length switch leaks 256 pA off against 188 pA at 0
 A 12 us transient of the whole macro took about 20 s of CPU at typical with a 2 ns maximum step, and a 5 ns step moved the frequency by 0.09%. Fix: the ring settles within 1.5 us of its initial imbalance, so the frequency benches run 8 us, which leaves ten whole periods at the lowest frequency.
 
 ### 2.6 Trim range lost to mismatch and an off-centre design
-In the first whole sign-off run, code 4 at slow fell to 2.550 MHz in one of 40 mismatch samples (mean 2.601 MHz, sigma 1.09%), while code 59 at fast kept 4.0% of margin on average. The frequency spread came mostly from the 4u/2u mirror units, whose current mismatch of about 3% moves each stage's swing, to which the frequency responds with a log-sensitivity near 0.28. Fix: the mirror unit became 8u/4u (four times the area, the same W/L), which cut the sigma to about 0.46% at slow and also brought the tail copies nearer I_B, and the fixed MIM shrank by 35 fF per output to centre the range between slow and fast. The 4 um length exceeds the plan's 1 to 2 um for tail devices; nbias then carries an estimated 1.7 pF of gate (hand figure from the gate areas), and bias_start stays under 2 us in the sign-off run.
+In the first whole sign-off run, code 4 at slow fell to 2.550 MHz in one of 40 mismatch samples (mean 2.601 MHz, sigma 1.09%), while code 59 at fast kept 4.0% of margin on average. The spread came mostly from the 4u/2u mirror units. Their current mismatch, about 3% by hand estimate, moves each stage's swing, to which the frequency responds with a log-sensitivity near 0.28, and enlarging them halved the spread in 10-sample runs. Fix: the mirror unit became 8u/4u (four times the area, the same W/L), which cut the sigma to about 0.46% at slow in those runs and also brought the tail copies nearer I_B, and the fixed MIM shrank by 35 fF per output to centre the range between slow and fast. The 4 um length exceeds the plan's 1 to 2 um for tail devices. nbias then carries an estimated 1.7 pF of gate (hand figure from the gate areas), and bias_start stays under 2 us in the sign-off run.
 
 ## 3 Buffer
 
