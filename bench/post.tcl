@@ -13,9 +13,14 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# Each data file is read once, however many figures a mode takes from it.
 proc load {name} {
-    return [measure::read_table [file join $::run_dir $name]]
+    if {![dict exists $::tables $name]} {
+        dict set ::tables $name [measure::read_table [file join $::run_dir $name]]
+    }
+    return [dict get $::tables $name]
 }
+set tables [dict create]
 
 # Trace columns of a macro run: time clk supply ring.
 proc traces {table} {

@@ -18,8 +18,8 @@ xpair_p outn inp tail vss sg13_lv_nmos w=20u l=1u ng=2    ; W/L 20 in weak inver
 xpair_n outp inn tail vss sg13_lv_nmos w=20u l=1u ng=2    ; matched half, own instance
 
 * tail
-* The tail sits 0.5 V above the nbias diode's drain, so it carries about
-* 1.25 I_B at typical through drain-induced barrier lowering.
+* The tail sits about 0.55 V above the nbias diode's drain, so it carries
+* about 1.21 I_B at typical through drain-induced barrier lowering.
 xtail   tail nbias vss vss sg13_lv_nmos w=8u l=4u     ; shared mirror unit, large because its spread sets most of the frequency spread
 xc_tail tail vss cap_cmim w=25.77u l=25.77u           ; 1.0 pF holds the tail node against kickback
 .ends bluro_stage

@@ -17,7 +17,7 @@ In the kit's model one 20 um PMOS finger copied only 1.6 times a 10 um finger. F
 A 1 us ramp starts the loop by itself, because pbias lags vdd and the mirror conducts, so a bench that only ramps the supply passed with the injector disabled. Fix: the bias bench also restarts the bias by en after a power-down, where the loop stays off at slow without its start-up, and bias_start judges both cases.
 
 ### 1.5 Tails copy more than I_B
-The 4u/2u tail copies carry about 1.3 I_B, because their drains sit near 0.6 to 0.9 V against 0.29 V on the diode and the short device's output conductance lifts the copy. Not fixed: the stage gain and supply current keep their margins with the larger tail current, and I_T R_L, not I_T alone, sets the swing.
+The 4u/2u tail copies carried about 1.3 I_B, because their drains sit near 0.6 to 0.9 V against 0.29 V on the diode and the short device's output conductance lifts the copy. With the 8u/4u unit of section 2.6 a ring tail still carries 1.21 I_B at typical (an operating point of the gain bench). Not fixed: the stage gain and supply current keep their margins with the larger tail current, and I_T R_L, not I_T alone, sets the swing.
 
 ## 2 Ring and trim
 
@@ -37,7 +37,7 @@ In this kit a 0.15 um minimum-length switch leaks 256 pA off against 188 pA at 0
 A 12 us transient of the whole macro took about 20 s of CPU at typical with a 2 ns maximum step, and a 5 ns step moved the frequency by 0.09%. Fix: the ring settles within 1.5 us of its initial imbalance, so the frequency benches run 8 us, which leaves ten whole periods at the lowest frequency.
 
 ### 2.6 Trim range lost to mismatch and an off-centre design
-In the first whole sign-off run, code 4 at slow fell to 2.550 MHz in one of 40 mismatch samples (mean 2.601 MHz, sigma 1.09%), while code 59 at fast kept 4.0% of margin on average. The spread came mostly from the 4u/2u mirror units. Their current mismatch, about 3% by hand estimate, moves each stage's swing, to which the frequency responds with a log-sensitivity near 0.28, and enlarging them halved the spread in 10-sample runs. Fix: the mirror unit became 8u/4u (four times the area, the same W/L), which cut the sigma to about 0.46% at slow in those runs and also brought the tail copies nearer I_B, and the fixed MIM shrank by 35 fF per output to centre the range between slow and fast. The 4 um length exceeds the plan's 1 to 2 um for tail devices. nbias then carries an estimated 1.7 pF of gate (hand figure from the gate areas), and bias_start stays under 2 us in the sign-off run.
+In the first whole sign-off run, code 4 at slow fell to 2.550 MHz in one of 40 mismatch samples (mean 2.601 MHz, sigma 1.09%), while code 59 at fast kept 4.0% of margin on average. The spread came mostly from the 4u/2u mirror units. Their current mismatch, about 3% by hand estimate, moves each stage's swing, to which the frequency responds with a log-sensitivity near 0.28, and enlarging them halved the spread in 10-sample runs. Fix: the mirror unit became 8u/4u (four times the area, the same W/L), which cut the sigma to about 0.46% at slow in those runs, and the fixed MIM shrank by 35 fF per output to centre the range between slow and fast. The 4 um length exceeds the plan's 1 to 2 um for tail devices. nbias then carries an estimated 1.7 pF of gate (hand figure from the gate areas), and bias_start stays under 2 us in the sign-off run.
 
 ## 3 Buffer
 
