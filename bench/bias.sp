@@ -3,8 +3,6 @@ bias start-up from a supply ramp and from en, with the macro's tail load
 * bias.sp  bias start-up after a 1 us ramp and after en
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------

@@ -3,8 +3,6 @@ bluro_buffer dc transfer with ring-level inputs
 * buffer_dc.sp  buffer transfer across the ring's differential swing
 * ============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .param swing = 0.21
 .param common = {vdd - swing/2}
 

@@ -5,7 +5,6 @@
 * and en_in (enable command), and sets the trim code with alterparam code.
 
 .include cir/bluro.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * code bits
 .param code = 0

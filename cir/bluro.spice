@@ -16,4 +16,8 @@ xcore   vdd vss nbias seed t0 t1 t2 t3 t4 t5 outp outn bluro_core
 * differential to CMOS
 xbuffer vdd vss en nbias outp outn clk                 bluro_buffer
 
+* buffer input route, outside the drawn core
+xroute_p outp vss cparasitic c=10f
+xroute_n outn vss cparasitic c=10f
+
 .ends bluro

@@ -15,7 +15,7 @@ xload_o1p o1p  vss t0 t1 t2 t3 t4 t5 bluro_load
 xload_o1n o1n  vss t0 t1 t2 t3 t4 t5 bluro_load
 xload_o2p o2p  vss t0 t1 t2 t3 t4 t5 bluro_load
 xload_o2n o2n  vss t0 t1 t2 t3 t4 t5 bluro_load
-xload_o3p outp vss t0 t1 t2 t3 t4 t5 bluro_load wire=25f    ; adds the route to the buffer
-xload_o3n outn vss t0 t1 t2 t3 t4 t5 bluro_load wire=25f    ; as above
+xload_o3p outp vss t0 t1 t2 t3 t4 t5 bluro_load
+xload_o3n outn vss t0 t1 t2 t3 t4 t5 bluro_load
 
 .ends bluro_core

@@ -4,7 +4,7 @@
 
 .include bluro_trim.spice
 
-.subckt bluro_load out vss t0 t1 t2 t3 t4 t5 wire=15f
+.subckt bluro_load out vss t0 t1 t2 t3 t4 t5
 
 * trim array
 xtrim out vss t0 t1 t2 t3 t4 t5 bluro_trim
@@ -17,8 +17,5 @@ xgate vss out vss vss sg13_lv_nmos w=5.5u l=5.5u     ; 0.37 pF in strong inversi
 * the next edge and the tail capacitor speeds each crossing. 2.56 MHz at code
 * 27 therefore takes a code-0 load near 1.4 pF, with the unit scaled to match.
 xfix  out vss cap_cmim w=24.78u l=24.78u             ; 0.93 pF centres the trim range between slow and fast process
-
-* wire estimate
-xwire out vss cparasitic c={wire}                    ; stage to stage and array route
 
 .ends bluro_load
