@@ -4,27 +4,31 @@
 
 SIGNOFF := signoff
 CONFIG  := signoff/bluro.toml
+CORE    := signoff/bluro_core.toml
+PYTHON  ?= $(PYTHON_EXE)
 
-.PHONY: run test signoff own-tests pending results startup-reltol clean
+.PHONY: run test signoff own-tests pending results layout layout-picture startup-reltol crossings clean
 
 # ----------------------------------------------------------------------------
 # Whole macro at typical: frequency at codes 4 and 59, supply current
 # ----------------------------------------------------------------------------
-run:
+run: layout
 	$(SIGNOFF) sim $(CONFIG) current --corner tt
 
 # ----------------------------------------------------------------------------
 # CI: the whole sign-off, the pending list, then the own tests
 # ----------------------------------------------------------------------------
-test:
+test: layout
 	@status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CORE) || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE)
 
 own-tests:
 	tclsh tests/all.tcl
@@ -42,7 +46,21 @@ clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
+# Core layout, built into build/ and never committed
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/bluro_core.py build/layout/bluro_core.gds
+
+# Writes doc/bluro_core.png, the committed picture of the core
+layout-picture:
+	$(PYTHON) layout/bluro_core.py build/layout/bluro_core.gds --png doc/bluro_core.png
+
+# ----------------------------------------------------------------------------
 # Longer runs, recorded under runs/
 # ----------------------------------------------------------------------------
 startup-reltol:
 	tclsh bench/reltol.tcl
+
+# Block benches at the crossings of process, supply, temperature and passives
+crossings:
+	tclsh bench/crossings.tcl

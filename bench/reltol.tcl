@@ -16,8 +16,8 @@ proc configuration {reltol} {
     set handle [open signoff/bluro.toml r]
     set text [read $handle]
     close $handle
-    if {![regsub {options = "[^"]*"} $text "options = \"method=gear reltol=$reltol\"" text]} {
-        error "reltol: no spice options line in signoff/bluro.toml"
+    if {![regsub {(options = "[^"]*)reltol=[^ "]+} $text "\\1reltol=$reltol" text]} {
+        error "reltol: no reltol in the spice options of signoff/bluro.toml"
     }
     set path [file join build reltol bluro_reltol_$reltol.toml]
     file mkdir [file dirname $path]

@@ -12,7 +12,7 @@ set target_hz    2.56e6
 set supplies     {1.08 1.2 1.32}
 set temperatures {-20 27 85}
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "trim: $name is not set"
         exit 1
@@ -20,6 +20,14 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set root [pwd]
 set run_dir $env(SIGNOFF_DIR)
+
+# The netlist holds the macro's own cells, and the decks need the kit's
+# drivers and clk load besides.
+set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+if {![file isfile $stdcells]} {
+    puts stderr "trim: no standard-cell netlist at $stdcells"
+    exit 1
+}
 
 # ----------------------------------------------------------------------------
 # Simulation set-up
@@ -65,6 +73,7 @@ proc code_frequency {code {vdd 1.2} {temp 27}} {
     puts $handle "BLURO trim run of code $code at $vdd V and $temp C"
     puts $handle [header $vdd $temp]
     puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    puts $handle ".include $::stdcells"
     puts $handle [string map [list @NAME@ $name @CODE@ $code] {
 .include bench/macro.spice
 .option method=gear reltol=1e-4

@@ -9,44 +9,47 @@
 * ----------------------------------------------------------------------------
 
 * tail
-xtail    tail    nbias   vss   vss   sg13_lv_nmos  w=8u    l=4u    ; exact copy of the nbias diode, so the tail carries I_B
+xtail    tail    nbias   vss   vss   sg13_lv_nmos  w=8u    l=4u         ; exact copy of the nbias diode, so the tail carries I_B
 
 * pair
-xinn     mirror  inn     tail  vss   sg13_lv_nmos  w=0.8u  l=4u    ; W/L 0.2 lifts V_GS above the mirror's V_SG for drain headroom, 3.2 um2 keeps the offset near 5 mV rms
-xinp     drive   inp     tail  vss   sg13_lv_nmos  w=0.8u  l=4u    ; matched half of xinn, drives the starved inverter so clk follows inp
+xinn     mirror  inn     tail  vss   sg13_lv_nmos  w=1.6u  l=2.4u       ; W/L 0.67 keeps V_GS above the mirror's V_SG for drain headroom, 3.84 um2 for 2.8 mV rms pair offset
+xinp     drive   inp     tail  vss   sg13_lv_nmos  w=1.6u  l=2.4u       ; matched half of xinn, drives the starved inverter so clk follows inp
 
 * mirror load
-xload    mirror  mirror  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ; W/L 4 keeps V_SG low at half the tail current, 1 um keeps its gate fast enough for 3.8 MHz
-xmirror  drive   mirror  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ; matched half of xload
+xload    mirror  mirror  vdd   vdd   sg13_lv_pmos  w=16u   l=1u   ng=4  ; W/L 16 in weak inversion for a low V_SG, 16 um2 against mismatch, 1 um for a fast gate
+xmirror  drive   mirror  vdd   vdd   sg13_lv_pmos  w=16u   l=1u   ng=4  ; matched half of xload
 
 * ----------------------------------------------------------------------------
 * Starved inverter
 * ----------------------------------------------------------------------------
-
-xpull    starve  drive   vdd   vdd   sg13_lv_pmos  w=8u    l=1u    ; twice the mirror's W/L at the same length, so it meets the sink current exactly where the pair balances
-xsink    starve  nbias   vss   vss   sg13_lv_nmos  w=8u    l=4u    ; exact copy of the nbias diode, limits the stage to I_B
+* xpull runs at the mirror's current density, so it meets the sink where the
+* pair balances. It is half as long as the mirror to keep the drive node
+* light, which moves the trip point by about 10 mV at drive and well under
+* 1 mV at the input.
+xpull    starve  drive   vdd   vdd   sg13_lv_pmos  w=4u    l=0.5u       ; W/L 8 at I_B/4, half the mirror's W/L at half its current
+xsink    starve  nbias   vss   vss   sg13_lv_nmos  w=2u    l=4u         ; quarter copy of the nbias diode, its slow fall on starve balances drive's slow fall
 
 * ----------------------------------------------------------------------------
 * Clock inverters
 * ----------------------------------------------------------------------------
 
-xn1      clkb    starve  vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u ; small gate on the sink-limited falling edge of starve
-xp1      clkb    starve  vdd   vdd   sg13_lv_pmos  w=0.6u  l=0.13u ; twice xn1 to offset the lower hole mobility
-xn2      clk     clkb    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u ; drives one sg13g2_buf_4 input and 100 fF of wire
-xp2      clk     clkb    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u ; twice xn2 to offset the lower hole mobility
+xn1      clkb    starve  vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u      ; small gate on the sink-limited falling edge of starve
+xp1      clkb    starve  vdd   vdd   sg13_lv_pmos  w=0.6u  l=0.13u      ; twice xn1 to offset the lower hole mobility
+xn2      clk     clkb    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u      ; drives one sg13g2_buf_4 input and 100 fF of wire
+xp2      clk     clkb    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u      ; twice xn2 to offset the lower hole mobility
 
 * ----------------------------------------------------------------------------
 * Enable
 * ----------------------------------------------------------------------------
 
 * en inversion
-xnen     enb     en      vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u ; minimum inverter, static load only
-xpen     enb     en      vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u ; minimum inverter, static load only
+xnen     enb     en      vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u      ; minimum inverter, static load only
+xpen     enb     en      vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u      ; minimum inverter, static load only
 
 * power-down holds
 * With en low nbias is at vss and the sink is off, so starve would float.
 * xhold turns xpull off and xclamp grounds starve, which holds clk low.
-xhold    drive   en      vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u ; minimum size, it only overrides the unbiased pair
-xclamp   starve  enb     vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u ; minimum size, xpull is already off when it acts
+xhold    drive   en      vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u      ; minimum size, it only overrides the unbiased pair
+xclamp   starve  enb     vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u      ; minimum size, xpull is already off when it acts
 
 .ends

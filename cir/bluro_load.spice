@@ -16,6 +16,6 @@ xgate vss out vss vss sg13_lv_nmos w=5.5u l=5.5u     ; 0.37 pF in strong inversi
 * The ring's stage delay is near 0.46 R_L C_L, since no stage settles before
 * the next edge and the tail capacitor speeds each crossing. 2.56 MHz at code
 * 27 therefore takes a code-0 load near 1.4 pF, with the unit scaled to match.
-xfix  out vss cap_cmim w=24.78u l=24.78u             ; 0.93 pF centres the trim range between slow and fast process
+xfix  out vss cap_cmim w=24.33u l=24.33u             ; 0.89 pF centres the trim range between slow and fast process with the drawn wiring
 
 .ends bluro_load

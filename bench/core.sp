@@ -1,0 +1,27 @@
+BLURO extracted core trim step at codes 31 and 32
+* ============================================================================
+* core.sp  drawn core between schematic bias and buffer, codes 31 and 32
+* ============================================================================
+
+* Only the core is drawn, so the bias and buffer come in as schematics.
+.include bench/macro.spice
+.include cir/bluro_bias.spice
+.include cir/bluro_buffer.spice
+
+vsupply supply 0 {vdd}
+vlogic  logic  0 {vdd}
+venable en_in  0 {vdd}
+
+* Ring started unbalanced to save settling; post.tcl counts a run only once
+* the ring amplitude has settled.
+.ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
+
+.control
+set codes  = ( 31 32 )
+set stop   = 8u
+set prefix = code
+set extra  = (  )
+source bench/runs.control
+.endc
+
+.end

@@ -1,6 +1,6 @@
 # BLURO design failures
 
-Each note gives a failure met while designing, its cause and its fix. The figures come from development runs of the block and macro benches on the schematic (`signoff sim` at the corner named), except where a note names a whole sign-off run.
+Each note gives a failure met while designing, its cause and its fix. The figures come from development runs of the block and macro benches (`signoff sim` at the corner named), on the schematic in sections 1 to 3 unless a note says that the core was extracted, and on the extracted core in section 4, except where a note names a whole sign-off run.
 
 ## 1 Bias
 
@@ -41,8 +41,28 @@ In the first whole sign-off run, code 4 at slow fell to 2.550 MHz in one of 40 m
 
 ## 3 Buffer
 
-### 3.1 Duty cycle margin under mismatch
-With ten fixed-seed mismatch samples the buffer's rise and fall delays differed by up to 13.3 ns at slow, beyond the 10 ns planned, and the duty cycle spread with a sigma near 1.2% about 48.7% at slow. Not fixed in this cut: the duty row is met at every corner without mismatch, and a larger pair and mirror would trade headroom and delay for it.
+### 3.1 Duty cycle off centre and spread under mismatch
+In 40 fixed-seed mismatch samples at slow, the duty cycle ran from 41.6 to 51.0% with a sigma of 1.87%, and 16 of the 80 figures were under 45%. The nominal duty was 46.4% at slow. The drive node swings from near vdd down to the starved inverter's trip point at vdd - V_SG, about 0.44 V, but only 0.12 V up from the tail, so with the 8u/1u pull-up gate on it drive fell 11 ns later than it rose at slow. The input offset was about 3.8 mV rms, from the 0.8u/4u pair and from the 4u/1u mirror, whose mismatch the pair's low gm/Id of 10 /V magnified. Each millivolt moves the duty by about 0.4% at slow, because the ring's differential slope at the crossing is low. Fix: the pull-up became 4u/0.5u at a quarter of I_B with a 2u/4u sink, which cuts the load on drive by a factor of four and keeps the two edges within 3 ns of each other at every corner. The mirror became 16u/1u in weak inversion and the pair 1.6u/2.4u, which keeps the pair's drain-source voltage at 0.129 V at slow. In development runs (`signoff sim signoff/bluro.toml duty mc_duty`) the nominal duty became 49.8 to 50.8% at tt, slow and fast, and the 40 samples at slow ran from 46.2 to 52.9% (sigma 1.40%) on the extracted core. A 6 um2 pair cut the sigma to about 1.0% but slowed the ring by 0.6%, which the trim range cannot spare, so the pair was held at 3.84 um2. The row duty_mismatch holds this case.
 
 ### 3.2 Power-down current close to its limit at fast
 With en low at fast, 85 C and 1.32 V the macro draws 0.99 uA against the 1 uA limit of its own enlow_current row. An operating point of the macro at fast with en low put 0.68 uA in gate tunnelling through the six output gate capacitors (113 nA each) and 0.27 uA in the four mirror copies on nbias (68 nA each). The gate current also flows while the ring runs, set by each output's common level, which the trim code does not move. Not fixed in this cut: a gate capacitor of thicker oxide, or a series switch on en under each tail, would remove most of it.
+
+## 4 Core layout
+
+### 4.1 Shapes off the manufacturing grid
+The first DRC run of the drawn core flagged shapes off the grid, because devices placed at half their odd sizes landed between grid points. Fix: every placement and box in the layout script is snapped to the 5 nm grid.
+
+### 4.2 Single vias under the minimum metal area
+Pads of a single via fell under the minimum area on Metal1 to Metal4. Fix: gate contacts get larger Metal1 pads, and the bottom-plate connections of the MIM capacitors are 2 by 2 via stacks.
+
+### 4.3 TopMetal1 notch and width
+TopMetal1 failed its notch rule (TM1.b) where a 1.64 um spine met a 2.1 um via pad, and its width rule (TM1.a) where an entry tab met the spine. Fix: both are drawn 2.1 um wide.
+
+### 4.4 Output buses across the whole core
+The first floorplan bused every ring output across the full width of the core, which put about 70 fF of wiring on each output and 18 fF between complementary outputs, and the extracted ring ran 5.4% below the schematic at code 31 and typical. Fix: each load column sits under its output's resistor terminal and the pairs are clustered below, which brought the wiring to 40 to 44 fF per output and the extracted ring to 2.8% below the schematic (core bench at tt).
+
+### 4.5 Trim range off centre after extraction
+The drawn outputs carry about 42 fF of wiring against the 15 fF that the schematic had estimated. With the extracted core at 1.2 V and 27 C, code 4 ran at 2.587 MHz at slow (1.0% above 2.56 MHz) and code 59 at 2.441 MHz at fast (4.7% below), both without mismatch, while the 40-sample range rows had shown a sigma near 0.46% at slow. Fix: the fixed MIM shrank from 24.78 to 24.33 um a side (about 33 fF), in the schematic and the layout script alike, which gave 2.648 MHz (+3.4%) and 2.479 MHz (-3.2%). These figures come from `signoff sim signoff/bluro.toml osc --corner slow,fast --at vdd=1.2 --at temp=27` on the extracted core.
+
+### 4.6 Extracted transients run slower
+Magic extracts the body of every rppd segment as a node of its own, with about 20 fF to the substrate and a few femtofarads to its neighbours, and signoff ties each such node to ground through 1e15 ohm. The core's 50 segments therefore add 50 floating nodes and most of its 738 capacitors. In one transient of code 4 at fast, run with ngspice alone on a loaded machine, the extracted core took 61 to 63 s of CPU against 44 s for the schematic, and 40 to 47 s once those nodes were removed from a copy of the netlist for the comparison. Fix: the spice option rshunt=1e12 gives every node a DC path, which brought the same run to 47 s and moved its frequency from 3.66355 to 3.66353 MHz. Both configurations carry it.
