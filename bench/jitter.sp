@@ -8,6 +8,10 @@ BLURO period jitter estimate from delay cell noise
 
 .include bench/macro.spice
 
+* The lone delay cell and its loads are schematics, whatever the core's view.
+.include ../cir/bluro_ring.spice
+.include ../cir/bluro_load.spice
+
 * ----------------------------------------------------------------------------
 * Delay cell at its crossing, loaded as in the ring at code 27
 * ----------------------------------------------------------------------------
