@@ -62,5 +62,5 @@ startup-reltol:
 	tclsh bench/reltol.tcl
 
 # Block benches at the crossings of process, supply, temperature and passives
-crossings:
+crossings: layout
 	tclsh bench/crossings.tcl

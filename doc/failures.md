@@ -65,4 +65,4 @@ The first floorplan bused every ring output across the full width of the core, w
 The drawn outputs carry about 42 fF of wiring against the 15 fF that the schematic had estimated. With the extracted core at 1.2 V and 27 C, code 4 ran at 2.587 MHz at slow (1.0% above 2.56 MHz) and code 59 at 2.441 MHz at fast (4.7% below), both without mismatch, while the 40-sample range rows had shown a sigma near 0.46% at slow. Fix: the fixed MIM shrank from 24.78 to 24.33 um a side (about 33 fF), in the schematic and the layout script alike, which gave 2.648 MHz (+3.4%) and 2.479 MHz (-3.2%). These figures come from `signoff sim signoff/bluro.toml osc --corner slow,fast --at vdd=1.2 --at temp=27` on the extracted core.
 
 ### 4.6 Extracted transients run slower
-Magic extracts the body of every rppd segment as a node of its own, with about 20 fF to the substrate and a few femtofarads to its neighbours, and signoff ties each such node to ground through 1e15 ohm. The core's 50 segments therefore add 50 floating nodes and most of its 738 capacitors. In one transient of code 4 at fast, run with ngspice alone on a loaded machine, the extracted core took 61 to 63 s of CPU against 44 s for the schematic, and 40 to 47 s once those nodes were removed from a copy of the netlist for the comparison. Fix: the spice option rshunt=1e12 gives every node a DC path, which brought the same run to 47 s and moved its frequency from 3.66355 to 3.66353 MHz. Both configurations carry it.
+Magic extracts the body of every rppd segment as a node of its own, with about 20 fF to the substrate and a few femtofarads to its neighbours, and signoff ties each such node to ground through 1e15 ohm. The core's 50 segments therefore add 50 floating nodes and most of its 738 capacitors. In one transient of code 4 at fast, run with ngspice alone on a loaded machine, the extracted core took 61 to 63 s of CPU against 44 s for the schematic, and 40 to 47 s once those nodes were removed from a copy of the netlist for the comparison. Fix: the spice option rshunt=1e12 gives every node a DC path, which brought the same run to 47 s and moved its frequency from 3.66355 to 3.66353 MHz. Before it was set, one duty run of the extracted core at the slow, 1.32 V, -20 C crossing stopped on a singular matrix at an rppd mid node, and with it the run completed. It lifts the trim leakage load at -20 C from 6e-7% to 1.1e-4%, against a limit of 0.2%. Both configurations carry it.
