@@ -8,8 +8,9 @@ BLURO design review findings
 The plan was reviewed by reading before any circuit was designed. The table
 below lists each finding with its failing case, its severity, the fix taken
 into the design and the run that covers it. Runs named as rows are judged by
-``signoff run signoff/bluro.toml``, and the figures quoted come from its CI
-run of commit d44a87b on the schematic.
+``signoff run signoff/bluro.toml``, and the figures quoted in sections 1 and 2
+come from its CI run of commit d44a87b on the schematic. Section 3 names its
+own runs, which use the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +140,82 @@ A second reading of the plan found the two cases below.
        procedure saves the code in the microcontroller's non-volatile memory.
      - Not built yet: stands with the trim FSM in signoff/pending, with a
        reset-then-reload case for its bench.
+
+3 Review of the first circuit and the drawn core
+================================================
+
+The review of the first circuit raised the cases V1 to V4 and M1 below, and
+the crossings run (``make crossings``, runs/crossings.txt) and the extracted
+core's runs raised the last two. Every figure here comes from a run with the
+core extracted from its layout and the bias and buffer as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Three decks included the standard-cell SPICE by an absolute path and
+       CI fell back to a fixed kit folder, so the project ran only where the
+       kit sat in that folder.
+     - Minor
+     - The decks take the kit cells that signoff supplies, the trim bench
+       includes them through PDK_ROOT, and .ci/run stops with a message when
+       PDK_ROOT is unset.
+     - A development run of bench buffer_dc at tt with PDK_ROOT set to a link
+       to the kit in another folder took every model and cell from there. It
+       is not repeated in CI, which sees one kit folder.
+   * - V2
+     - Ten mismatch samples at slow gave a duty spread near 1.2% sigma about
+       48.7%, so 40 samples were likely to leave 45 to 55%.
+     - Serious
+     - The buffer was centred: a 4u/0.5u pull-up at a quarter of I_B with a
+       2u/4u sink, a 16u/1u mirror and a 1.6u/2.4u pair (Design failures,
+       3.1). Its 40 samples at slow ran from 46.2 to 52.9% with a sigma of
+       1.40% in a development run.
+     - Row duty_mismatch (bench mc_duty, codes 0 and 63, 40 samples at slow)
+       in every CI run.
+   * - V3
+     - With en low at fast, 85 C and 1.32 V the macro draws 0.99 uA, 0.68 uA
+       of it as gate tunnelling in the six output gate capacitors.
+     - Moderate
+     - None in this cut. Measured again on the extracted core: 0.9869 uA at
+       fast against the 1 uA of the project's own row.
+     - Row enlow_current (bench enlow) at every corner in every CI run.
+   * - V4
+     - The jitter estimate is 226 ps at slow against 150 ps, mostly from white
+       noise above 1 MHz.
+     - Stretch
+     - None; not worked on in this cut.
+     - Row jitter, printed by every CI run and gating nothing.
+   * - M1
+     - Once the core's layout key is set, a patch to the core's SPICE leaves
+       the GDS and so the simulated core unchanged, and a fault planted there
+       is no longer caught.
+     - Serious
+     - The layout fault patches the layout script (one load segment shorted
+       by its metal) and its entry rebuilds the GDS with ``make layout``;
+       signoff catches it by LVS. The trim-bit fault that must move a model
+       figure patches the schematic and the layout script alike and comes
+       with the model.
+     - The [[fault]] of signoff/bluro_core.toml in every CI run; the model's
+       fault stands in signoff/pending as fault_model.
+   * - X1
+     - A duty run of the extracted core at the slow, 1.32 V, -20 C crossing
+       stopped on a singular matrix at the mid node of an rppd segment.
+     - Moderate
+     - The spice option rshunt=1e12 gives every node a DC path (Design
+       failures, 4.6); both configurations carry it.
+     - ``make crossings``, whose recorded run met every row at every crossing.
+   * - X2
+     - With the extracted core, one in a few runs of bench enlow stopped on a
+       too small timestep while the ring was starting, with the kit's flop,
+       inverter and mux on clk. Its cause inside ngspice was not found.
+     - Moderate
+     - The bench stops the macro with ngspice's digital flop behind a
+       threshold at half the rail (Design failures, 4.7).
+     - Rows enlow_clk and enlow_current at tt, slow and fast in every CI run.

@@ -66,3 +66,6 @@ The drawn outputs carry about 42 fF of wiring against the 15 fF that the schemat
 
 ### 4.6 Extracted transients run slower
 Magic extracts the body of every rppd segment as a node of its own, with about 20 fF to the substrate and a few femtofarads to its neighbours, and signoff ties each such node to ground through 1e15 ohm. The core's 50 segments therefore add 50 floating nodes and most of its 738 capacitors. In one transient of code 4 at fast, run with ngspice alone on a loaded machine, the extracted core took 61 to 63 s of CPU against 44 s for the schematic, and 40 to 47 s once those nodes were removed from a copy of the netlist for the comparison. Fix: the spice option rshunt=1e12 gives every node a DC path, which brought the same run to 47 s and moved its frequency from 3.66355 to 3.66353 MHz. Before it was set, one duty run of the extracted core at the slow, 1.32 V, -20 C crossing stopped on a singular matrix at an rppd mid node, and with it the run completed. It lifts the trim leakage load at -20 C from 6e-7% to 1.1e-4%, against a limit of 0.2%. Both configurations carry it.
+
+### 4.7 Power-down runs stopped on a too small timestep
+With the extracted core, the enlow bench stopped on "Timestep too small ... trouble with node vdd" in one of its two runs in several variants of the deck: at tt in the CI run of commit 74043c6 (supply step, zero initial state), at slow in its stop-on-a-falling-edge run (1 us supply ramp) at 2.01783 us, and at tt without rshunt. Each time the ring was still starting, the accepted steps were 1.6 to 2 ns, and the next step fell at one time point to 2.5e-21 s, so no step size passed it. The other benches ran hundreds of extracted transients in that CI run and in the crossings run without it. At the failing time the kit flop, inverter and mux that stopped the macro held their states, and the deck without the flop ran through; the setting rshunt=1e15 ran through once and pivrel=1e-2, itl4, maxord=2, the trapezoidal method and the KLU solver did not cure it. The cause inside ngspice was not found. Fix: the bench stops the macro with ngspice's digital flop behind a threshold at half the rail, so nothing but the specified load sits on clk, and it starts from a supply ramp. Both runs then completed at tt, slow and fast, with a power-down current of 0.0928, 0.0158 and 0.9869 uA and a clk level of at most 0.00049% of vdd (`signoff sim signoff/bluro.toml enlow` at each corner).
