@@ -7,7 +7,7 @@ CONFIG  := signoff/bluro.toml
 CORE    := signoff/bluro_core.toml
 PYTHON  ?= $(PYTHON_EXE)
 
-.PHONY: run test signoff own-tests pending results layout layout-picture startup-reltol crossings clean
+.PHONY: run test signoff own-tests pending results layout layout-picture startup-reltol crossings linearity fsm flow plots clean
 
 # ----------------------------------------------------------------------------
 # Whole macro at typical: frequency at codes 4 and 59, supply current
@@ -64,3 +64,25 @@ startup-reltol:
 # Block benches at the crossings of process, supply, temperature and passives
 crossings: layout
 	tclsh bench/crossings.tcl
+
+# Model frequency and step of all 64 codes at each corner
+linearity:
+	tclsh bench/linearity.tcl runs/linearity.txt tt slow fast
+
+# ----------------------------------------------------------------------------
+# Trim logic: its bench on the model, and the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+fsm:
+	tclsh bench/fsm.tcl
+
+flow:
+	tclsh flow/flow.tcl
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, from the last whole sign-off run and runs/linearity.txt
+# ----------------------------------------------------------------------------
+# RUN names that sign-off run in the plots' titles.
+RUN ?= the last signoff run
+plots:
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	tclsh bench/plots.tcl build/signoff/bluro/spec "$(RUN)"

@@ -1,25 +1,55 @@
 # ============================================================================
-# trim.tcl  trim search on transistors, then supply and temperature
+# trim.tcl  model fit, trim search and trimmed macro on transistors
 # ============================================================================
-# A command bench: signoff supplies the corner's model header and the leaf
-# cells, and this script runs one ngspice transient of the whole macro for
-# each code the search asks for, all at 1.2 V and 27 C, then the chosen code
-# over the supply and temperature range.
+# A command bench. Only the process and passive corners come from signoff's
+# header, and every run sets its own supply and temperature, so the trim
+# rows of one corner share one run of this script.
 
-source [file join [file dirname [info script]] measure.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+source [file join $here .. model fit.tcl]
 
-set target_hz    2.56e6
-set supplies     {1.08 1.2 1.32}
-set temperatures {-20 27 85}
+set target_hz     2.56e6
+set supplies      {1.08 1.2 1.32}
+set temperatures  {-20 27 85}
+set extremes      {{1.08 -20} {1.08 85} {1.32 -20} {1.32 85}}
+set check_codes   {0 63}
+set single_bits   {1 2 4 8 16 32}
+set pairing_codes {62}
+set law_codes     {0 62}
+set law_points    {{1.08 27} {1.32 27} {1.2 -20} {1.2 85} {1.26 85} {1.14 -20}}
+set jobs          3
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+# The fit never sees a check condition, so the check can fail.
+foreach point $law_points {
+    if {$point in $extremes} {
+        puts stderr "trim: the law point $point is a check condition"
+        exit 1
+    }
+}
+
+# -jobs N sets how many ngspice runs go at once.
+foreach {option value} $argv {
+    if {$option ne "-jobs"} {
+        puts stderr "trim: unknown option $option (use -jobs N)"
+        exit 1
+    }
+    set jobs $value
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "trim: -jobs needs a whole number of at least 1"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "trim: $name is not set"
         exit 1
     }
 }
 set root [pwd]
-set run_dir $env(SIGNOFF_DIR)
+set run_dir [file normalize $env(SIGNOFF_DIR)]
+set corner $env(SIGNOFF_CORNER)
 
 # The netlist holds the macro's own cells, and the decks need the kit's
 # drivers and clk load besides.
@@ -29,11 +59,15 @@ if {![file isfile $stdcells]} {
     exit 1
 }
 
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
 # ----------------------------------------------------------------------------
-# Simulation set-up
+# Transistor runs
 # ----------------------------------------------------------------------------
 
-# Kit models in the run folder, project root on the source path.
 proc write_spiceinit {} {
     set handle [open [file join $::run_dir .spiceinit] w]
     puts $handle "set num_threads=1"
@@ -46,8 +80,8 @@ proc write_spiceinit {} {
     close $handle
 }
 
-# The corner's header with its supply and temperature replaced.
-proc header {vdd temp} {
+# The corner's header without its supply and temperature.
+proc read_header {} {
     set handle [open $::env(SIGNOFF_HEADER) r]
     set lines {}
     foreach line [split [read $handle] \n] {
@@ -57,26 +91,24 @@ proc header {vdd temp} {
         lappend lines $line
     }
     close $handle
-    lappend lines ".temp $temp" ".param vdd=$vdd"
     return [join $lines \n]
 }
 
-# Frequency of one code at one supply and temperature, in Hz. A run whose
-# ring amplitude has not settled stops the bench.
-proc code_frequency {code {vdd 1.2} {temp 27}} {
-    if {[info exists ::measured($code,$vdd,$temp)]} {
-        return $::measured($code,$vdd,$temp)
-    }
-    set name [format "run_%02d_%s_%s" $code $vdd $temp]
-    set deck [file join $::run_dir $name.sp]
-    set handle [open $deck w]
+proc run_name {code vdd temp} {
+    format "run_%02d_%s_%s" $code $vdd $temp
+}
+
+proc write_deck {code vdd temp} {
+    set name [run_name $code $vdd $temp]
+    set handle [open [file join $::run_dir $name.sp] w]
     puts $handle "BLURO trim run of code $code at $vdd V and $temp C"
-    puts $handle [header $vdd $temp]
+    puts $handle $::header
+    puts $handle ".temp $temp"
+    puts $handle ".param vdd=$vdd"
     puts $handle ".include $::env(SIGNOFF_NETLIST)"
     puts $handle ".include $::stdcells"
     puts $handle [string map [list @NAME@ $name @CODE@ $code] {
 .include bench/macro.spice
-.option method=gear reltol=1e-4
 
 vsupply supply 0 {vdd}
 vlogic  logic  0 {vdd}
@@ -92,45 +124,238 @@ source bench/runs.control
 .endc
 .end}]
     close $handle
+    return $name
+}
 
-    set log [file join $::run_dir $name.log]
-    if {[catch {exec -ignorestderr ngspice -b $deck >& $log} message]} {
-        error "trim: ngspice failed on code $code at $vdd V, $temp C: $message (see $log)"
+# ngspice copies its output into the run's log through a pipe. The pipe's
+# end of file marks the end of the run.
+proc start_run {name} {
+    set channel [open |[list ngspice -b $name.sp 2>@1] r]
+    fconfigure $channel -blocking 0
+    set ::log_of($channel) [open $name.log w]
+    fileevent $channel readable [list collect_run $channel $name]
+}
+
+proc collect_run {channel name} {
+    puts -nonewline $::log_of($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close $::log_of($channel)
+    unset ::log_of($channel)
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend ::run_failures "$name: ngspice stopped ($message)"
+    }
+    incr ::running -1
+    set ::finished $name
+}
+
+# Runs every point not yet measured, at most jobs ngspice processes at a
+# time, then reads each one's frequency.
+proc simulate {points} {
+    set queue {}
+    foreach point $points {
+        lassign $point code vdd temp
+        set name [run_name $code $vdd $temp]
+        if {![info exists ::measured($code,$vdd,$temp)] && $name ni $queue} {
+            write_deck $code $vdd $temp
+            lappend queue $name
+            set ::point_of($name) [list $code $vdd $temp]
+        }
     }
 
-    set table [measure::read_table [file join $::run_dir ${name}_$code.dat]]
+    set ::running 0
+    set ::run_failures {}
+    set waiting $queue
+    while {[llength $waiting] > 0 || $::running > 0} {
+        while {$::running < $::jobs && [llength $waiting] > 0} {
+            start_run [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            incr ::running
+        }
+        vwait ::finished
+    }
+    if {[llength $::run_failures] > 0} {
+        error "trim: [join $::run_failures {; }]"
+    }
+
+    foreach name $queue {
+        lassign $::point_of($name) code vdd temp
+        check_log $name
+        set ::measured($code,$vdd,$temp) [read_frequency $name $code]
+    }
+}
+
+proc check_log {name} {
+    set handle [open $name.log r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|timestep too small} $line]} {
+            error "trim: $name: $line"
+        }
+    }
+}
+
+# A run whose ring amplitude has not settled stops the bench.
+proc read_frequency {name code} {
+    set table [measure::read_table ${name}_$code.dat]
     set times [measure::column $table 0]
     set clock [measure::column $table 1]
     set supply [lindex [measure::column $table 2] end]
     if {![measure::oscillating $times $clock $supply [measure::column $table 3]]} {
-        error "trim: code $code at $vdd V, $temp C: ring amplitude not settled, run not counted"
+        error "trim: $name: ring amplitude not settled, run not counted"
     }
-    set ::measured($code,$vdd,$temp) [measure::frequency $times $clock $supply]
+    return [measure::frequency $times $clock $supply]
+}
+
+proc frequency {code {vdd 1.2} {temp 27}} {
+    if {![info exists ::measured($code,$vdd,$temp)]} {
+        error "trim: code $code at $vdd V, $temp C was not simulated"
+    }
     return $::measured($code,$vdd,$temp)
 }
 
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
+# ----------------------------------------------------------------------------
+# Search of the trim FSM on the model
+# ----------------------------------------------------------------------------
+
+proc search {parameter_file} {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "trim: $tool is not on the path"
+        }
+    }
+    set sources [lmap file {bench/trim_tb.sv model/bluro.sv rtl/bluro_trim.sv} {
+        file join $::root $file
+    }]
+    foreach file $sources {
+        if {![file isfile $file]} {
+            error "trim: no source $file"
+        }
+    }
+    set image [file join $::run_dir trim_tb.vvp]
+    if {[catch {exec iverilog -g2012 -s trim_tb -o $image \
+            -DPARAMETER_FILE=\"$parameter_file\" {*}$sources 2>@1} message]} {
+        error "trim: the search bench does not compile: $message"
+    }
+    set status [catch {exec vvp -n $image 2>@1} output]
+    set handle [open search.log w]
+    puts $handle $output
+    close $handle
+    if {$status} {
+        error "trim: the search bench stopped (see search.log): $output"
+    }
+    return [fit::figures $output {done fail trim_code model_frequency_hz}]
 }
 
 # ----------------------------------------------------------------------------
-# Search, then supply and temperature
+# Fit, search, then the chosen code on transistors
 # ----------------------------------------------------------------------------
 if {[catch {
     cd $run_dir
     write_spiceinit
+    set header [read_header]
+    set origin "written by the trim bench at corner $corner (process $env(SIGNOFF_PROCESS))"
 
-    set code [measure::search ::code_frequency]
-    set trimmed [code_frequency $code]
+    # code terms at 1.2 V and 27 C
+    simulate [lmap code [list 0 {*}$single_bits {*}$pairing_codes] {list $code 1.2 27}]
+    set parameters [fit::code_terms [frequency 0] [lmap code $single_bits {frequency $code}] \
+        [lmap code $pairing_codes {list $code [frequency $code]}]]
+    figure f0_mhz [expr {[dict get $parameters f0] / 1e6}]
+    foreach bit {0 1 2 3 4 5} {
+        figure c$bit [dict get $parameters c$bit]
+    }
+    figure a5 [dict get $parameters a5]
+
+    # search, where the supply and temperature terms drop out
+    set search_parameters $parameters
+    foreach name [lrange $fit::names [llength $fit::code_names] end] {
+        dict set search_parameters $name 0.0
+    }
+    set search_file [file join $run_dir search.par]
+    fit::write_parameters $search_file $search_parameters \
+        "$origin\ncode terms only, for the search at 1.2 V and 27 C"
+    set result [search $search_file]
+    set code [expr {int([dict get $result trim_code])}]
+    set model_hz [dict get $result model_frequency_hz]
+    set equation_hz [fit::frequency $search_parameters $code 1.2 27]
+    if {abs($model_hz - $equation_hz) > 1e-9 * $equation_hz} {
+        error "trim: the model gives $model_hz Hz at code $code, the fit's equation $equation_hz Hz"
+    }
     figure trim_code $code
-    figure f_trimmed_mhz [expr {$trimmed / 1e6}]
-    figure trimmed_error_pct [measure::deviation $trimmed $target_hz]
+    figure search_error_pct [measure::deviation $model_hz $target_hz]
+    if {[dict get $result done] != 1} {
+        error "trim: the search ended without DONE (see search.log)"
+    }
 
+    # A search that ends with FAIL set stops the bench here with exit code 0,
+    # because signoff voids every figure of a command that fails. The
+    # search_error row then fails on its figure, and the rows that need the
+    # chosen code fail as not measured.
+    if {[dict get $result fail] != 0} {
+        puts "trim: the search ended with FAIL set at code $code, so no transistor run is made at that code"
+        exit 0
+    }
+
+    # chosen code over supply and temperature, the law codes off nominal, and
+    # codes 0 and 63 at the extremes
+    set points {}
     foreach vdd $supplies {
         foreach temp $temperatures {
-            set frequency_hz [code_frequency $code $vdd $temp]
+            lappend points [list $code $vdd $temp]
+        }
+    }
+    foreach law_code $law_codes {
+        foreach point $law_points {
+            lappend points [list $law_code {*}$point]
+        }
+    }
+    foreach check $check_codes {
+        foreach extreme $extremes {
+            lappend points [list $check {*}$extreme]
+        }
+    }
+    simulate $points
+
+    set trimmed [frequency $code]
+    figure f_trimmed_mhz [expr {$trimmed / 1e6}]
+    figure trimmed_error_pct [measure::deviation $trimmed $target_hz]
+    foreach vdd $supplies {
+        foreach temp $temperatures {
+            set frequency_hz [frequency $code $vdd $temp]
+            puts "code $code at $vdd V, $temp C: [format %.6f [expr {$frequency_hz / 1e6}]] MHz"
             figure vt_error_pct [measure::deviation $frequency_hz $target_hz]
-            figure drift_pct [measure::deviation $frequency_hz $trimmed]
+            if {$vdd != 1.2 || $temp != 27} {
+                figure drift_pct [measure::deviation $frequency_hz $trimmed]
+            }
+        }
+    }
+
+    # supply and temperature law of each law code, then its slope in the load
+    foreach law_code $law_codes {
+        set law($law_code) [fit::code_law [frequency $law_code] [lmap point $law_points {
+            list {*}$point [frequency $law_code {*}$point]
+        }]]
+    }
+    lassign $law_codes low high
+    set parameters [dict merge $parameters [fit::law_terms \
+        $law($low) [fit::load $parameters $low] $law($high) [fit::load $parameters $high]]]
+    foreach name [lrange $fit::names [llength $fit::code_names] end] {
+        figure $name [dict get $parameters $name]
+    }
+    fit::write_parameters [file join $run_dir model.par] $parameters $origin
+
+    # model against transistors where nothing was fitted
+    foreach check [lsort -unique -integer [list {*}$check_codes $code]] {
+        foreach extreme $extremes {
+            lassign $extreme vdd temp
+            set transistor_hz [frequency $check $vdd $temp]
+            set model_hz [fit::frequency $parameters $check $vdd $temp]
+            puts [format "code %d at %s V, %s C: model %.6f MHz, transistors %.6f MHz" \
+                $check $vdd $temp [expr {$model_hz / 1e6}] [expr {$transistor_hz / 1e6}]]
+            figure model_error_pct [measure::deviation $model_hz $transistor_hz]
         }
     }
 } message]} {

@@ -89,9 +89,11 @@ own runs, which use the extracted core.
        code and no flag.
      - Serious
      - FAIL unless the latched code's count lies within 2500 +/- 15; FAIL and
-       DONE after 256 clk cycles without a reference edge; reset returns to
-       idle with the code cleared.
-     - Not built yet: the trim FSM and its bench cases stand in signoff/pending.
+       DONE after 256 clk cycles without a reference edge. The reset rule
+       given here first was replaced by M3's (section 4).
+     - fsm bench cases missing_edge, clk_stall, no_reference and the four
+       cases 15 and 16 counts from 2500 (rows fsm_failures and
+       fsm_reset_unknowns).
    * - R9
      - Bias devices 10 um long put about 100 pF on nbias, which charges too
        slowly for the start-up budget.
@@ -138,8 +140,8 @@ A second reading of the plan found the two cases below.
      - The trim logic gets a stored-code input and a load control that set the
        code register after reset without a reference, and the datasheet's trim
        procedure saves the code in the microcontroller's non-volatile memory.
-     - Not built yet: stands with the trim FSM in signoff/pending, with a
-       reset-then-reload case for its bench.
+     - fsm bench cases load_good (a stored word loaded after reset without a
+       reference), load_erased and load_zeros.
 
 3 Review of the first circuit and the drawn core
 ================================================
@@ -219,3 +221,88 @@ core extracted from its layout and the bias and buffer as schematics.
      - The bench stops the macro with ngspice's digital flop behind a
        threshold at half the rail (Design failures, 4.7).
      - Rows enlow_clk and enlow_current at tt, slow and fast in every CI run.
+
+4 Review of the trim logic and the model
+========================================
+
+The changed plan for the trim FSM, the model bench and the planted faults
+raised the cases M2 to M4 below, and building them raised the cases after
+those. The fsm and flow figures come from ``signoff sim signoff/bluro.toml
+fsm flow`` on the committed logic, and the trim figures from the trim bench
+on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - If the trim bench took the corner's supply and temperature, slow would
+       be trimmed at 1.08 V and -20 C and miss the 1.2 V, 27 C rows; if the
+       rows carried their own conditions, the chain would run once a
+       condition.
+     - Moderate
+     - The bench takes only the process and passive corners and sets every
+       supply and temperature itself, so its five rows share one run per
+       corner.
+     - Bench trim at every corner; its CPU time is in the README.
+   * - M3
+     - An erased stored word reads all ones, the firmware loads code 63 at
+       boot, and the clock runs 21% slow at tt with done set and fail clear.
+     - Serious
+     - The stored word holds the code and its complement. A word that does not
+       check keeps the register's code and sets done and fail. Reset sets the
+       typical code (27), and start clears done and fail.
+     - fsm bench cases load_good, load_erased, load_zeros, reset_code,
+       reset_window, start_clears and busy_requests.
+   * - M4
+     - The model was checked at 1.2 V and 27 C, where code 0 is the fitted f0,
+       so the check agreed by construction.
+     - Low
+     - The model is checked only at points that were not fitted: codes 0, 63
+       and the chosen code at 1.08 and 1.32 V with -20 and 85 C.
+     - Row model_agreement at every corner.
+   * - T1
+     - A clk stall in the final code's window reads it about 22 counts low,
+       so a code 19 counts fast was kept against a nearer neighbour and judged
+       on the spoilt count with fail clear. A lost reference edge in the
+       neighbour's window did the same where the step is about 3.5%.
+     - Serious
+     - The kept code is measured in one more window, and done and fail come
+       from that count. A trim takes at most nine windows, 298 reference
+       periods (9.1 ms).
+     - fsm bench cases stall_final, stall_neighbour, missing_final and
+       missing_neighbour. The first and the last failed on the FSM without
+       the extra window.
+   * - T2
+     - R8 expected a 100 us clk stall to read 256 counts low. The synchroniser
+       samples the reference on clk, so the edges during a stall are lost and
+       the window runs longer, and the count reads only about 22 low.
+     - Low
+     - None needed. The neighbour window and the confirming window absorb it,
+       and the clk_stall case ends one code off with fail clear, within the
+       0.6% tolerance.
+     - fsm bench case clk_stall.
+   * - T3
+     - The reference pin of the FSM cannot be named ref, a SystemVerilog
+       keyword.
+     - Low
+     - The pin is named reference in the RTL, the constraints and the
+       datasheet.
+     - The flow's constraint file stops on a missing port name.
+   * - T4
+     - The planned model, with the switched load as a plain sum of the bits
+       and a supply and temperature law taken at the trimmed code alone,
+       missed the transistors by up to 0.96% at slow, code 63, against 0.4%.
+     - Serious
+     - The model gained a bit-5 pairing term fitted from code 62, and a law
+       with supply, temperature and cross terms whose coefficients are linear
+       in the switched load, fitted at codes 0 and 62 from points that are
+       not check points (Design failures, 6.1 to 6.4). The trim bench runs 37
+       transients a corner. This changes the model part of the plan, and the
+       change has not yet had a review by readers who took no part in it.
+     - Row model_agreement at every corner.

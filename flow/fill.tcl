@@ -1,0 +1,6 @@
+# ============================================================================
+# fill.tcl  filler placement ahead of detailed routing
+# ============================================================================
+
+filler_placement $::env(FILL_CELLS)
+check_placement

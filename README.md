@@ -88,9 +88,11 @@ The project needs these tools, which it does not build.
 | Magic and Netgen | Extraction and LVS of the core, run by signoff |
 | KLayout 0.30 and its Python module | Draws the core from the kit's PCells. `$PYTHON_EXE` names a Python that has the module |
 | IHP SG13G2 kit under `$PDK_ROOT` | Device models, PCells and the sg13g2 standard cells that drive en and the trim code in the benches |
-| tclsh 8.6 with tcltest | Measurements, the trim search and the tests |
+| Icarus Verilog 13 | The trim FSM's bench and the search on the model |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | The trim FSM through the stock flow on the ihp-sg13g2 platform |
+| tclsh 8.6 with tcltest | Measurements, the model fit, the benches' scripts and the tests |
 
-`.ci/run` installs tcl, make and patch from Debian where they are missing, checks that the machine tools and the kit are present, installs KLayout's Python module from PyPI if `$PYTHON_EXE` lacks it, and runs `make test`. The other make targets are below.
+`.ci/run` installs tcl, make and patch from Debian where they are missing, checks that the machine tools, the kit and the flow are present, installs KLayout's Python module from PyPI if `$PYTHON_EXE` lacks it, and runs `make test`. The other make targets are below.
 
 | Target | What it does |
 |---|---|
@@ -99,6 +101,10 @@ The project needs these tools, which it does not build.
 | `make crossings` | Runs the block benches at the crossings of process, supply, temperature, passives and rppd width, and writes runs/crossings.txt |
 | `make startup-reltol` | Compares start-up times at reltol 1e-3 and 1e-5, and writes runs/startup_reltol.txt |
 | `make results` | Copies the table of the last `signoff run signoff/bluro.toml` into doc/results.md |
+| `make fsm` | Runs the trim FSM's self-checking bench in Icarus against the recorded model parameter sets |
+| `make flow` | Runs the trim FSM through the stock OpenROAD flow into build/flow |
+| `make linearity` | Writes the model's frequency and step at all 64 codes at every corner into runs/linearity.txt |
+| `make plots RUN="..."` | Draws the datasheet's plots from the last whole sign-off run, which RUN names, and runs/linearity.txt. Installs Debian's gnuplot-nox where it is missing |
 
 ## 5 Files
 
@@ -108,8 +114,11 @@ The source is kept one block to a file and one folder to a kind of source.
 |---|---|
 | cir | SPICE subcircuits: bias, delay cell and ring, trim array, output load, core, buffer and the top level |
 | layout | The script that draws the core from the kit's PCells |
-| bench | ngspice decks, the shared transient script, and the Tcl measurement, post-processing, trim search, tolerance and crossings scripts |
+| model | The real-number SystemVerilog model and its fit |
+| rtl | The trim FSM in SystemVerilog |
+| flow | The OpenROAD flow's configuration, constraints and script for the trim FSM |
+| bench | ngspice decks, the shared transient script, the FSM's testbenches, and the Tcl measurement, post-processing, trim, FSM, flow, linearity, plot, tolerance and crossings scripts |
 | signoff | Sign-off configurations of the macro and of the drawn core, the locked copies of the specification's limits, and the pending list |
-| doc | Design review table, design failure notes, the picture of the core, and the results table that `make results` writes from a sign-off run |
+| doc | Datasheet with its plots, design review table, design failure notes, the picture of the core, and the results table that `make results` writes from a sign-off run |
 | runs | Recorded results of the longer make targets |
-| tests | Tests of the measurements, their input cases and the planted fault patches |
+| tests | Tests of the measurements, the fit and the report readers, their input cases (with the recorded model parameter sets) and the planted fault patches |

@@ -69,3 +69,25 @@ Magic extracts the body of every rppd segment as a node of its own, with about 2
 
 ### 4.7 Power-down runs stopped on a too small timestep
 With the extracted core, the enlow bench stopped on "Timestep too small ... trouble with node vdd" in one of its two runs in several variants of the deck: at tt in the CI run of commit 74043c6 (supply step, zero initial state), at slow in its stop-on-a-falling-edge run (1 us supply ramp) at 2.01783 us, and at tt without rshunt. Each time the ring was still starting, the accepted steps were 1.6 to 2 ns, and the next step fell at one time point to 2.5e-21 s, so no step size passed it. The other benches ran hundreds of extracted transients in that CI run and in the crossings run without it. At the failing time the kit flop, inverter and mux that stopped the macro held their states, and the deck without the flop ran through; the setting rshunt=1e15 ran through once and pivrel=1e-2, itl4, maxord=2, the trapezoidal method and the KLU solver did not cure it. The cause inside ngspice was not found. Fix: the bench stops the macro with ngspice's digital flop behind a threshold at half the rail, so nothing but the specified load sits on clk, and it starts from a supply ramp. Both runs then completed at tt, slow and fast, with a power-down current of 0.0928, 0.0158 and 0.9869 uA and a clk level of at most 0.00049% of vdd (`signoff sim signoff/bluro.toml enlow` at each corner).
+
+## 5 Trim logic
+
+### 5.1 A spoilt last window passed unflagged
+The first FSM judged fail on the count of the window that chose the latched code. A 100 us clk stall in the final code's window read it about 22 counts low, so a code 19 counts fast was kept against its nearer neighbour with fail clear, and a lost reference edge in the neighbour's window did the same where the step was about 3.5%. Fix: the kept code is measured in one more window, and done and fail come from that count. The fsm bench cases stall_final and missing_neighbour failed on the first FSM and pass now, and a trim takes at most 298 reference periods (9.1 ms).
+
+### 5.2 Flow core too full, and clock buffers over the fanout limit
+On a 100 um core the FSM's cells filled 84% of the rows and detailed routing took about 8 minutes. With 100 um between clock buffers, the root buffer drove 16 leaf buffers against the Liberty fanout limit of 8. Fix: a 130 um core (about half full) and 50 um between clock buffers, which adds a level to the tree. `make flow` then routes with no violation in about 4.5 minutes.
+
+## 6 Model
+
+### 6.1 Trim bits do not add up
+The first model, f = f0 (1 + kv dV)(1 + k1 dT + k2 dT^2) / (1 + sum b_i c_i), was fitted at each corner from code 0 and the six single-bit codes at 1.2 V and 27 C and from the trimmed code's runs at 1.08 and 1.32 V and at -20 and 85 C. Its model_error_pct ran from -0.26 to +0.78% at tt, -0.18 to +0.96% at slow and -0.42 to +0.66% at fast, against the specification's 0.4%. Development runs at 1.2 V and 27 C on eleven multi-bit codes showed that bit 5 loads the ring more when lower bits are on beside it. At tt the period at code 63 was longer than the single bits add up to by 0.83% of the code-0 period, and at code 48 by 0.44%, while code 31 was 0.10% shorter. The model therefore ran 0.52% fast at code 63 at tt. The law also had no supply-by-temperature term, and it was taken at the trimmed code alone.
+
+### 6.2 Load curvature and a cross term
+The second model divided by 1 + x + a x^2, where x = sum b_i c_i, each c_i solved 1 + c_i + a c_i^2 = f0 / f(2^i), and a came from code 62 at 1.2 V and 27 C. A factor 1 + kvt dV dT was fitted from a run of the trimmed code at 1.26 V and 85 C, on the hot edge where supply and temperature interact most at fast. The agreement became -0.26 to +0.32% at tt and -0.19 to +0.26% at fast. Slow still missed at code 63 (-0.41% at 1.08 V and 85 C, +0.46% at 1.32 V and -20 C), because the law of code 63 differs from that of the trimmed code 8. At slow and -20 C, code 63 moves 4.2% over 1.08 to 1.32 V and code 0 moves 4.9%.
+
+### 6.3 Supply and temperature law linear in the switched load
+The third model wrote the law as (1 + kv dV + kv2 dV^2)(1 + k1 dT + k2 dT^2)(1 + kvt dV dT + kvtt dV dT^2), with every coefficient k replaced by k + kx x. The law is fitted at code 0 and at code 62, each from runs at 1.08 and 1.32 V (27 C), at -20 and 85 C (1.2 V), at 1.26 V and 85 C, and at 1.14 V and -20 C, and the slopes kx come from the difference of the two laws over their loads. The agreement became -0.11 to +0.03% at tt, -0.06 to +0.03% at slow and -0.16 to +0.17% at fast. The x^2 term also paired the lower bits, however, so the model ran 0.24% slow at code 31 at tt and 0.27% at fast, and its step from 31 to 32 at fast fell to 0.28% in the linearity record, against 0.55% on transistors.
+
+### 6.4 Bit-5 pairing term
+Fix: the load is 1 + x + a5 b5 c5 (x - c5), so bit 5 counts for more beside the other bits and a code without bit 5 keeps the plain sum. Each c_i is f0 / f(2^i) - 1, and a5 is fitted from code 62. With the law of 6.3 the agreement is -0.07 to +0.03% at tt, -0.05 to +0.03% at slow and -0.15 to +0.13% at fast, and no model step falls outside 0.3 to 1.0%. The trim bench now runs 37 transients a corner, 1371 s of CPU at tt. The resistance of the bit-5 switch explains the sign of the pairing term but only about a quarter of its size by hand estimate, so the term is fitted rather than derived. The lower bits still add up to slightly less than their sum, and the model runs up to 0.24% slow at codes 7 and 15 at 1.2 V and 27 C, which are not check points. These figures come from development runs of the trim bench on the extracted core (`signoff sim` of the trim bench at each corner).
