@@ -2,8 +2,10 @@
 # fsm.tcl  trim FSM testbench against the model
 # ============================================================================
 
+source [file join [file dirname [info script]] .. model fit.tcl]
+
 namespace eval fsm {
-    variable names        {f0 c0 c1 c2 c3 c4 c5 a5 kv kv2 k1 k2 kvt kvtt kvx kv2x k1x k2x kvtx kvttx}
+    variable names        $fit::names
     variable target       2500
     variable tolerance    15
     variable periods      32
@@ -15,59 +17,14 @@ namespace eval fsm {
 # Model parameters
 # ----------------------------------------------------------------------------
 
-# Same format as the model reads, but stricter: a duplicate name, an extra
-# field or a value that is not a number is an error here too.
+# The fit's reader and writer, so that the bench and the model share one
+# format and one list of names.
 proc fsm::read_parameters {path} {
-    variable names
-    if {![file isfile $path]} {
-        error "no parameter file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set parameters [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
-            continue
-        }
-        lassign $fields name value
-        if {[llength $fields] != 2} {
-            error "$path:$number: expected a name and a value, got '$line'"
-        }
-        if {$name ni $names} {
-            error "$path:$number: unknown parameter $name"
-        }
-        if {[dict exists $parameters $name]} {
-            error "$path:$number: $name given twice"
-        }
-        if {![string is double -strict $value]} {
-            error "$path:$number: $name is not a number ($value)"
-        }
-        dict set parameters $name [expr {double($value)}]
-    }
-    foreach name $names {
-        if {![dict exists $parameters $name]} {
-            error "$path: $name is missing"
-        }
-    }
-    if {[dict get $parameters f0] <= 0.0} {
-        error "$path: f0 must be positive"
-    }
-    return $parameters
+    fit::read_parameters $path
 }
 
 proc fsm::write_parameters {path parameters comment} {
-    variable names
-    set handle [open $path w]
-    puts $handle "# $comment"
-    foreach name $names {
-        puts $handle [format "%-3s %.12g" $name [dict get $parameters $name]]
-    }
-    close $handle
+    fit::write_parameters $path $parameters $comment
 }
 
 # ----------------------------------------------------------------------------
@@ -76,15 +33,7 @@ proc fsm::write_parameters {path parameters comment} {
 
 # Frequency at 1.2 V and 27 C, as in the model
 proc fsm::frequency {parameters code} {
-    set x 0.0
-    for {set index 0} {$index < 6} {incr index} {
-        if {($code >> $index) & 1} {
-            set x [expr {$x + [dict get $parameters c$index]}]
-        }
-    }
-    set c5 [dict get $parameters c5]
-    set pairing [expr {($code >> 5) * [dict get $parameters a5] * $c5 * ($x - $c5)}]
-    expr {[dict get $parameters f0] / (1.0 + $x + $pairing)}
+    fit::frequency $parameters $code 1.2 27.0
 }
 
 # The simulator rounds the model's half period to 1 ps, and the counts use

@@ -72,7 +72,7 @@ foreach corner $corners {
 }
 gnuplot frequency_code [string cat $style [subst {
 set output 'doc/frequency_code.png'
-set title 'Model frequency against trim code at 1.2 V and 27 C ($run_name)'
+set title 'Model frequency against trim code at 1.2 V and 27 C (runs/linearity.txt)'
 set xlabel 'trim code'
 set ylabel 'frequency (MHz)'
 set xrange \[0:63\]

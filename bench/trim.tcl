@@ -14,6 +14,7 @@ set supplies      {1.08 1.2 1.32}
 set temperatures  {-20 27 85}
 set extremes      {{1.08 -20} {1.08 85} {1.32 -20} {1.32 85}}
 set check_codes   {0 63}
+set spot_codes    {15 33}
 set single_bits   {1 2 4 8 16 32}
 set pairing_codes {62}
 set law_codes     {0 62}
@@ -317,6 +318,9 @@ if {[catch {
             lappend points [list $check {*}$extreme]
         }
     }
+    foreach spot $spot_codes {
+        lappend points [list $spot 1.2 27]
+    }
     simulate $points
 
     set trimmed [frequency $code]
@@ -347,16 +351,38 @@ if {[catch {
     }
     fit::write_parameters [file join $run_dir model.par] $parameters $origin
 
-    # model against transistors where nothing was fitted
-    foreach check [lsort -unique -integer [list {*}$check_codes $code]] {
-        foreach extreme $extremes {
-            lassign $extreme vdd temp
-            set transistor_hz [frequency $check $vdd $temp]
-            set model_hz [fit::frequency $parameters $check $vdd $temp]
-            puts [format "code %d at %s V, %s C: model %.6f MHz, transistors %.6f MHz" \
-                $check $vdd $temp [expr {$model_hz / 1e6}] [expr {$transistor_hz / 1e6}]]
-            figure model_error_pct [measure::deviation $model_hz $transistor_hz]
+    # Model against transistors at every run that the fit did not use: codes
+    # 0 and 63 and the chosen code at the extremes, the chosen code's other
+    # runs, and two codes at 1.2 V and 27 C that pair bit 5 and that do not.
+    set fitted {}
+    foreach fit_code [list 0 {*}$single_bits {*}$pairing_codes] {
+        lappend fitted [list $fit_code 1.2 27]
+    }
+    foreach law_code $law_codes {
+        foreach point $law_points {
+            lappend fitted [list $law_code {*}$point]
         }
+    }
+    set checks {}
+    foreach point $points {
+        if {$point ni $fitted && $point ni $checks} {
+            lappend checks $point
+        }
+    }
+    foreach check $check_codes {
+        foreach extreme $extremes {
+            if {[list $check {*}$extreme] ni $checks} {
+                error "trim: code $check at $extreme is not among the checks"
+            }
+        }
+    }
+    foreach point $checks {
+        lassign $point check vdd temp
+        set transistor_hz [frequency $check $vdd $temp]
+        set model_hz [fit::frequency $parameters $check $vdd $temp]
+        puts [format "code %d at %s V, %s C: model %.6f MHz, transistors %.6f MHz" \
+            $check $vdd $temp [expr {$model_hz / 1e6}] [expr {$transistor_hz / 1e6}]]
+        figure model_error_pct [measure::deviation $model_hz $transistor_hz]
     }
 } message]} {
     puts stderr $message

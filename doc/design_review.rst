@@ -264,7 +264,8 @@ on the extracted core.
        so the check agreed by construction.
      - Low
      - The model is checked only at points that were not fitted: codes 0, 63
-       and the chosen code at 1.08 and 1.32 V with -20 and 85 C.
+       and the chosen code at 1.08 and 1.32 V with -20 and 85 C, and since
+       section 5's R1 at every other run that the fit did not use.
      - Row model_agreement at every corner.
    * - T1
      - A clk stall in the final code's window reads it about 22 counts low,
@@ -304,5 +305,80 @@ on the extracted core.
        in the switched load, fitted at codes 0 and 62 from points that are
        not check points (Design failures, 6.1 to 6.4). The trim bench runs 37
        transients a corner. This changes the model part of the plan, and the
-       change has not yet had a review by readers who took no part in it.
+       change was reviewed by a reader who took no part in it (section 5).
      - Row model_agreement at every corner.
+
+5 Review of the changed model
+=============================
+
+The changed model (Design failures, 6.4) was read by a reviewer who took no
+part in it, with the requirement, the plan and the model's files, and who
+worked cases through the fitted parameter sets and the model in Icarus. No
+transistor run was made for the review. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The fit has 20 parameters and 20 runs a corner, so it reproduces every
+       fitted run exactly, and the twelve check points test little more than
+       the law's shape at the extremes. A wrong model with one constant
+       pairing term for every code with bit 5 passed model_agreement at every
+       corner while missing code 32 by 0.52 to 0.78% at 1.2 V and 27 C.
+     - Moderate
+     - The trim bench checks the model at every run that the fit did not use,
+       which adds the chosen code's other supply and temperature runs, and
+       runs codes 15 and 33 at 1.2 V and 27 C for the check alone (two
+       transients a corner). The wrong model then fails at code 33 at every
+       corner.
+     - Row model_agreement at every corner.
+   * - R2
+     - clk stayed x for ever after one half period with an unknown code,
+       because the toggle of x is x, so the FSM never ran after a reset that
+       left the code unknown for a moment.
+     - Moderate
+     - clk leaves x at the first half period with a known code.
+     - Test model-out-of-range in tests/model.test runs the clock again after
+       an x; the fsm bench's cases run from reset.
+   * - R3
+     - A supply or temperature outside the range, such as an unconnected vdd
+       at 0 V or a supply in millivolts, ran the model silently 26% slow or
+       stopped its clock.
+     - Moderate
+     - Outside 1.08 to 1.32 V and -20 to 85 C the model reports an error and
+       drives clk to x until the inputs return.
+     - Test model-out-of-range.
+   * - R4
+     - An unknown en gave clk low, and en going from x to low left clk at x.
+     - Minor
+     - clk follows en at once whenever en is not high: low for low, x for x.
+     - The model's own code; no separate test.
+   * - R5
+     - The model accepted a value with a unit glued on (f0 3.2089MHz read as
+       3.2 Hz) and a name given twice, which the fit rejects.
+     - Minor
+     - The model stops on a third field and on a name given twice. It still
+       stops on a comment line over 255 characters, which the fit never
+       writes.
+     - Tests model-name-twice and model-unit-suffix.
+   * - R6
+     - The fit accepts a NaN or a run in the wrong unit (for example
+       megahertz) without a message.
+     - Low
+     - None. The trim bench feeds the fit only in hertz from its own
+       measurements, which stop on a run that does not oscillate.
+     - Tests of fit.tcl in tests/model.test for malformed input.
+   * - R7
+     - The model gives its first clk edge 195 ns after en, against 0.55 to
+       2.25 us on transistors, and its ports (real vdd and temp, a trim bus)
+       differ from the macro's pins.
+     - Low
+     - None in the model. The datasheet gives the start-up time and the
+       model's ports.
+     - Datasheet, section 9.

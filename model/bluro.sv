@@ -33,7 +33,9 @@ module bluro #(
         reg [8*256-1:0] line;
         reg [8*16-1:0]  name;
         real            value;
+        reg [8*16-1:0]  extra;
         reg [19:0]      seen;
+        reg [19:0]      earlier;
 
         seen   = 0;
         handle = $fopen(PARAMETERS, "r");
@@ -41,11 +43,13 @@ module bluro #(
             $fatal(1, "bluro: cannot open %0s", PARAMETERS);
         while ($fgets(line, handle) != 0) begin
             name  = 0;
-            count = $sscanf(line, "%s %f", name, value);
+            extra = 0;
+            count = $sscanf(line, "%s %f %s", name, value, extra);
             if (count <= 0 || is_comment(name))
                 continue;
             if (count != 2)
                 $fatal(1, "bluro: unreadable line in %0s: %0s", PARAMETERS, line);
+            earlier = seen;
             case (name)
                 "f0":    begin f0    = value; seen[0]  = 1; end
                 "c0":    begin c[0]  = value; seen[1]  = 1; end
@@ -69,6 +73,8 @@ module bluro #(
                 "kvttx": begin kvttx = value; seen[19] = 1; end
                 default: $fatal(1, "bluro: unknown parameter %0s in %0s", name, PARAMETERS);
             endcase
+            if (seen == earlier)
+                $fatal(1, "bluro: %0s given twice in %0s", name, PARAMETERS);
         end
         $fclose(handle);
         if (seen != 20'hfffff)
@@ -113,20 +119,42 @@ module bluro #(
     // Clock
     // ------------------------------------------------------------------------
     // Each half period takes the inputs at its start. An unknown code or en
-    // gives an unknown clk, so a bench sees an unset trim register.
+    // gives an unknown clk, so a bench sees an unset trim register, and clk
+    // leaves x at the first half period with a known code. A supply or
+    // temperature outside the specified range also gives x, with an error,
+    // because the fitted law does not hold there.
     initial clk = 1'b0;
+
+    function automatic bit in_range(input real supply, input real celsius);
+        return supply >= 1.08 - 1e-9 && supply <= 1.32 + 1e-9
+            && celsius >= -20.0 - 1e-9 && celsius <= 85.0 + 1e-9;
+    endfunction
 
     always begin
         wait (en === 1'b1);
         fork
             forever begin
-                #(0.5e9 / frequency(trim, vdd, temp));
-                clk = $isunknown(trim) ? 1'bx : ~clk;
+                if (!in_range(vdd, temp)) begin
+                    $error("bluro: vdd %f V or temp %f C outside 1.08 to 1.32 V and -20 to 85 C", vdd, temp);
+                    clk = 1'bx;
+                    @(vdd or temp);
+                end else begin
+                    #(0.5e9 / frequency(trim, vdd, temp));
+                    if ($isunknown(trim))
+                        clk = 1'bx;
+                    else
+                        clk = (clk === 1'b1) ? 1'b0 : 1'b1;
+                end
             end
             wait (en !== 1'b1);
         join_any
         disable fork;
         clk = (en === 1'b0) ? 1'b0 : 1'bx;
     end
+
+    // en unknown or low while the clock is stopped
+    always @(en)
+        if (en !== 1'b1)
+            clk = (en === 1'b0) ? 1'b0 : 1'bx;
 
 endmodule

@@ -458,4 +458,48 @@ test model-unknown-name {the model stops on an unknown name} -body {
     list $status [regexp {unknown parameter kvtx2} $output]
 } -result {1 1}
 
+test model-name-twice {the model stops on a name given twice, as the fit does} -body {
+    set parameter_file [makeFile "[parameter_text $known]\nf0 3.3e6" name_twice.par]
+    lassign [run_model $parameter_file {{0 1.2 27}}] status output
+    list $status [regexp {f0 given twice} $output] [regexp -line {^point } $output]
+} -result {1 1 0}
+
+test model-unit-suffix {the model stops on a value with a unit glued on} -body {
+    set parameter_file [makeFile [regsub -line {^f0\s+(\S+)$} [parameter_text $known] {f0 \1MHz}] unit.par]
+    lassign [run_model $parameter_file {{0 1.2 27}}] status output
+    list $status [regexp {unreadable line} $output]
+} -result {1 1}
+
+test model-out-of-range {the model gives x with an error outside 1.08 to 1.32 V, and runs again inside} -body {
+    set parameter_file [makeFile {} range.par]
+    fit::write_parameters $parameter_file $known "written by model.test"
+    set top [makeFile {
+`timescale 1ns / 1ps
+module range;
+    real        vdd = 1.2;
+    real        temp = 27.0;
+    logic       en = 0;
+    logic [5:0] trim = 27;
+    logic       clk;
+    integer     edges = 0;
+    bluro #(.PARAMETERS(`PARAMETER_FILE)) model (.vdd(vdd), .temp(temp), .en(en), .trim(trim), .clk(clk));
+    always @(posedge clk) edges = edges + 1;
+    initial begin
+        #10 en = 1;
+        #5000 vdd = 1.0;
+        #2000 $display("low %b", clk);
+        edges = 0; vdd = 1.2;
+        #5000 $display("again %0d", edges);
+        $finish;
+    end
+endmodule} range.sv]
+    set image [file join [temporaryDirectory] range.vvp]
+    exec iverilog -g2012 -s range -o $image -DPARAMETER_FILE=\"$parameter_file\" $top \
+        [file join $::here .. model bluro.sv]
+    catch {exec vvp -n $image 2>@1} output
+    file delete $image
+    list [regexp {outside 1.08 to 1.32 V} $output] [regexp -line {^low x$} $output] \
+        [regexp -line {^again ([0-9]+)$} $output -> edges] [expr {$edges > 5}]
+} -result {1 1 1 1}
+
 cleanupTests

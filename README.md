@@ -64,7 +64,23 @@ The drawn core itself is signed off by `signoff run signoff/bluro_core.toml` in 
 
 ![Drawn core](doc/bluro_core.png)
 
-The search_error and model_agreement rows wait for the real-number model, and the fsm and flow rows wait for the trim logic. signoff/pending lists them with every other part not yet built. The design's own rows are all met on the extracted core: stage gain at least 3.13, the buffer's DC output from 0.009% to 99.6% of vdd, its pair drain-source voltage at least 0.129 V, the trim array's leakage load at most 0.165% (at fast), the bias stack margin at least 0.32 V, and with en low a clk level of at most 0.0005% of vdd. In that run, one duty transient of the mismatch bench reached its operating point only through ngspice's transient fallback, and its figure counts like the others.
+The rows of the model, the trim FSM and its flow came after that run and are given below from development runs on the final logic and model (the trim bench on the extracted core at each corner, `signoff sim signoff/bluro.toml trim fsm flow`). doc/datasheet.md gives every characteristic with its schematic, extracted and model figure, the trim procedure and the integration views.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| search_error (the FSM's search on the fitted model) | within 0.6% | -0.378 to +0.114% | slow, code 8 |
+| trimmed_error (transistors at the searched code) | within 1% | -0.378 to +0.095% | slow |
+| vt_error | within 5% | -3.03 to +2.31% | slow, 1.08 V, -20 C |
+| model_agreement (every run the fit did not use) | within 0.4% | -0.240 to +0.131% | fast, code 15 at 1.2 V, 27 C |
+| fsm_failures, 24 cases in Icarus | none | 0 | |
+| fsm_reset_unknowns | none | 0 | |
+| flow_violations | none | 0 | |
+| flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | slow |
+| flow_hold_slack | at least 0 ns | 0.12 ns | fast |
+
+signoff/pending is empty: every row of the specification is met in these runs, and the stretch rows drift and jitter miss and gate nothing. The last whole CI run on a clean clone covered commit 0728a1b, before the model check gained its extra runs and the model its range and unknown-input handling.
+
+The design's own rows are all met on the extracted core: stage gain at least 3.13, the buffer's DC output from 0.009% to 99.6% of vdd, its pair drain-source voltage at least 0.129 V, the trim array's leakage load at most 0.165% (at fast), the bias stack margin at least 0.32 V, and with en low a clk level of at most 0.0005% of vdd. In that run, one duty transient of the mismatch bench reached its operating point only through ngspice's transient fallback, and its figure counts like the others.
 
 Before the corners were closed, `make crossings` ran the block benches at the crossings of process, supply, temperature, passives and rppd width, on the extracted core, and every row was met there (runs/crossings.txt). The closest were step_0_1 at 0.965% at slow, -20 C and 1.32 V, and code 59 at 2.511 MHz at fast with the rppd 30 nm wider.
 

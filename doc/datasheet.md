@@ -1,0 +1,156 @@
+# BLURO 2.56 MHz trimmed clock macro on IHP SG13G2
+
+## 1 Description
+
+BLURO is a 2.56 MHz system clock for microcontrollers that run from a 1.08 to 1.32 V core rail. It starts from the rail without a crystal and is trimmed once at test against a 32.768 kHz reference, after which its code is stored in the microcontroller's non-volatile memory and reloaded after every reset.
+
+A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, an NMOS tail and a MIM capacitor on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. The frequency is trimmed with capacitance: a 6-bit binary array of MIM capacitors, switched to ground by NMOS, sits on each of the ring's six outputs. A weak-inversion beta multiplier biases the tails, and a mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock. The trim FSM, `bluro_trim`, is synthesised into sg13g2 standard cells. It counts clock cycles against the reference, searches the code from its top bit down, keeps the nearer of the final code and its neighbour, and latches it.
+
+## 2 Block diagram
+
+The analog macro and the trim FSM connect as shown below.
+
+```
+              en                     trim[5:0] from bluro_trim
+              |                          |
+         +----v-----+   nbias   +--------v-----------------------------+
+ vdd --->| bias     |---------->| core: ring of 3 stages               |
+         | beta mult|     |     | 6 rppd loads, 3 tail MIM capacitors  |
+         | start-up |     |     | 6 trim arrays (6 bit, MIM and NMOS)  |
+         +----------+     |     +--------------------------+-----------+
+                          |                     outp, outn |
+                          |     +--------------------------v-----------+
+                          +---->| buffer: mirror-loaded pair, starved  |--> clk
+                      en ------>| inverter, inverters; clk low if en low|
+                                +--------------------------------------+
+ reference (tester) --> bluro_trim (clocked by clk) --> trim[5:0], done, fail
+```
+
+## 3 Pins
+
+The analog macro `bluro` has the pins below. Logic levels are those of the core rail.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | Core rail, 1.08 to 1.32 V |
+| en | input | High runs the bias, ring and buffer. Low powers them down and holds clk low |
+| t0 to t5 | input | Trim code, t5 the most significant bit. A higher code adds capacitance and lowers the frequency |
+| clk | output | CMOS clock for one sg13g2_buf_4 input and 100 fF of wire |
+
+The trim FSM `bluro_trim` has the pins below. The reference pin is named `reference`, because `ref` is a SystemVerilog keyword.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | The macro's clk |
+| rst_n | input | Asynchronous reset, released synchronously. Sets the code register to the typical code (27) and clears done and fail |
+| start | input | Starts a trim while idle, and clears done and fail |
+| reference | input | Tester reference, 32.768 kHz, asynchronous to clk |
+| code_in[11:0] | input | Stored word: the code in bits 5 to 0 and its complement in bits 11 to 6 |
+| load | input | While idle, copies a checked stored code into the code register without a reference |
+| trim[5:0] | output | Code register, to t5 to t0 of the macro |
+| done, fail | output | Trim or load finished. fail marks a latched code whose count lies more than 15 from 2500, a missing reference or a stored word that does not check |
+
+## 4 Operating conditions
+
+The macro meets its characteristics under the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Core supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -20 | 27 | 85 | C |
+| clk load | | one sg13g2_buf_4 input and 100 fF of wire | | |
+| Reference frequency on `reference` during a trim | | 32.768 | | kHz |
+| Reference accuracy during a trim | | | 0.01 | % |
+| Trim conditions | | 1.2 V, 27 C | | |
+
+The process corners are those of the kit: typical (tt), slow (ss MOS with the slow resistor and capacitor corners, at 1.08 V and -20 C) and fast (ff MOS with the fast resistor and capacitor corners, at 1.32 V and 85 C).
+
+## 5 Electrical characteristics
+
+The table below gives each characteristic three ways where each exists. The schematic column comes from a development run of the whole macro with every block as a schematic (`signoff sim signoff/bluro.toml osc steps duty startup current enlow --schematic`, on the circuits of commit 0728a1b). The extracted column comes from the CI run of commit 8857a74 (`signoff run signoff/bluro.toml`), in which the core is extracted from its layout and the bias and buffer are schematics with estimated wire loads; the circuits have not changed since. Its trim rows come instead from development runs of the trim bench on the final model and search (`signoff sim signoff/bluro.toml trim` at each corner, on the extracted core). The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted on the extracted core. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
+
+| Characteristic | Conditions | Limit | Schematic | Extracted | Model |
+|---|---|---|---|---|---|
+| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 3.210 MHz | 3.092 MHz | 3.092 MHz (a fitted point) |
+| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.107 MHz | 2.061 MHz | 2.062 MHz |
+| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.901 to 0.971% | 0.895 to 0.965% | 0.895 to 0.965% |
+| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.670 to 0.766% | 0.552 to 0.669% | 0.417 to 0.635% |
+| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.615 to 0.649% | 0.559 to 0.594% | 0.591 to 0.623% |
+| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | | -0.378 to +0.114% |
+| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | | -0.378 to +0.095% | |
+| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | | -3.03 to +2.31% | |
+| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | | -2.66 to +2.62%, missed | |
+| Model against transistors, same code | every run the fit did not use | within 0.4% | | | -0.240 to +0.131% |
+| Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | | 2.605 MHz | |
+| Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | | 2.510 MHz | |
+| Oscillation, 40 mismatch samples, codes 0 and 63 | slow, 1.08 V, -20 C | every sample | | every sample | |
+| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.74 us | 2.76 us | |
+| Full swing after en | codes 0 and 63 | at most 10 us | 2.23 us | 2.25 us | |
+| Duty cycle | codes 0 and 63 | 45 to 55% | 49.8 to 50.9% | 49.8 to 50.8% | |
+| Duty cycle, 40 mismatch samples | slow, codes 0 and 63 | 45 to 55% | | 46.2 to 52.9% | |
+| Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 19.2 uA | 19.1 uA | |
+| Supply current with en low | stopped on either clk edge | at most 1 uA (own limit) | 0.988 uA | 0.987 uA | |
+| clk level with en low | stopped on either clk edge | at most 10% of vdd (own limit) | 0.0005% | 0.0005% | |
+| Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | | 230 ps | |
+
+The trimmed code was 27 at tt, 8 at slow and 54 at fast. The power-down current is mostly gate tunnelling in the six output gate capacitors and is largest at fast, 85 C and 1.32 V (0.09 uA at tt). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It misses the stretch row, as does the drift.
+
+The plot below gives the model's frequency against code at 1.2 V and 27 C at the three corners (`make plots`, from runs/linearity.txt).
+
+![Frequency against code](frequency_code.png)
+
+The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the CI run of commit 8857a74, whose search then ran on transistors and chose code 53 at fast, one code below the model's search.
+
+![Trimmed frequency](trimmed_frequency.png)
+
+Start-up after a 1 us supply ramp at code 63, from the startup bench's runs in the same CI run, is below. The plots are drawn by `make plots RUN="CI run of commit 8857a74"` from that run's folder and runs/linearity.txt.
+
+![Start-up](startup.png)
+
+## 6 Trim procedure
+
+The macro is trimmed once at test, at 1.2 V and 27 C, with the trim FSM on the same die. The code that the search finds is stored with its complement in the microcontroller's non-volatile memory and reloaded after every reset. The steps are below.
+
+1. Power the part at 1.2 V and 27 C, hold en high and release rst_n. The code register holds the typical code (27), so the clock runs near 2.56 MHz at typical while untrimmed.
+2. Drive `reference` with a 32.768 kHz square wave whose frequency is within 0.01% of nominal. The reference's error moves the trimmed frequency by the same fraction, and a reference that is off by more than the trim range in the direction of the part's own error passes unflagged, so its accuracy is a test condition.
+3. Assert start for at least one clk cycle while the FSM is idle. Start clears done and fail. The FSM counts clk cycles over 32 reference periods (976.6 us), where 2500 counts mean 2.56 MHz and one count is 0.04%. It tries each bit from t5 down, then measures the final code and its neighbour across the target, keeps the nearer, and measures that code once more.
+4. Wait for done. A trim takes at most nine windows, 298 reference periods (9.1 ms) from start to done. A stopped clock never sets done, so the tester must apply its own time-out, 12 ms being enough, and reject a part that misses it.
+5. Read done and fail. With fail clear, the latched code's count in its last window lies within 2500 +/- 15 (0.6%). With fail set, the count lay outside, or no reference edge arrived within 256 clk cycles (the register then returns to the typical code). Reject a part that ends with fail set.
+6. Read trim[5:0] and store the word {~trim, trim}, the complement in bits 11 to 6, in non-volatile memory.
+7. After every reset or power cycle, drive code_in with the stored word and assert load while the FSM is idle. A word whose upper half is the complement of its lower half enters the code register within one clk cycle, with done set and fail clear. An unwritten word (all ones) or any other word that does not check leaves the register at its code and sets done and fail, so the firmware can tell an untrimmed part.
+
+Start and load are ignored while a trim runs, and a reset at any time returns the FSM to idle with the typical code.
+
+## 7 Power-down
+
+With en low the bias, ring and buffer are off, and an NMOS holds the starved inverter's output low, so clk stays low and never floats. The power-down current is mostly gate tunnelling in the six output gate capacitors, which sit at vdd through the loads, and it is largest at the fast corner (section 5). After en rises, full-swing output arrives within the start-up time of section 5. The trim FSM runs on clk, so it is frozen with en low, and it keeps its code register while the rail stays up.
+
+## 8 Layout
+
+The core (ring, loads, tail capacitors and trim arrays) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 176 by 231.5 um (40671 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, each pair is drawn as interdigitated halves, the three tail capacitors sit together, and the six trim arrays are identical, in one orientation, each beside its output. Sign-off of the drawn core shows zero DRC errors and an LVS match. The bias and buffer are not drawn yet and are simulated as schematics with estimated wire loads.
+
+![Drawn core](bluro_core.png)
+
+The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, in 588 cells, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.12 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from a development run of `signoff sim signoff/bluro.toml flow` on commit 0728a1b's logic.
+
+## 9 Integration views
+
+The views below are delivered with the macro.
+
+| View | File | Use |
+|---|---|---|
+| Transistor netlist | cir/bluro.spice with cir/bluro_bias.spice, cir/bluro_core.spice, cir/bluro_buffer.spice and their leaf files | Simulation of the whole macro |
+| Core layout | build/layout/bluro_core.gds, written by `make layout` | Placement of the core, and its extraction by sign-off |
+| Real-number model | model/bluro.sv with a parameter file per corner (tests/cases/model_tt.par, model_slow.par, model_fast.par) | Simulation of the clock in the microcontroller's logic benches |
+| Trim FSM | rtl/bluro_trim.sv | Synthesis with the microcontroller's logic, or the hardened block from `make flow` (build/flow) |
+
+The model gives clk from the code, supply and temperature and holds it low while en is low. Its equation is below, with the parameters of section 5.
+
+```
+f = f0 (1 + kv dV + kv2 dV^2) (1 + k1 dT + k2 dT^2) (1 + kvt dV dT + kvtt dV dT^2) / (1 + x + a5 b5 c5 (x - c5))
+x = sum of b_i c_i over the six bits,  dV = V - 1.2,  dT = T - 27
+```
+
+Here b_i is bit i of the code and c_i the capacitance of bit i relative to the code-0 load, and each supply and temperature coefficient k stands for k + kx x, so the law moves with the switched load. At each corner the trim bench fits f0, c0 to c5 and a5 from code 0, the six single-bit codes and code 62 at 1.2 V and 27 C, and the law at codes 0 and 62 from runs at 1.08 and 1.32 V (27 C), -20 and 85 C (1.2 V), 1.26 V with 85 C and 1.14 V with -20 C. The model's ports are real vdd and temp, en, trim[5:0] and clk. Outside 1.08 to 1.32 V or -20 to 85 C it reports an error and drives clk to x. Its first clk edge comes half a period after en rises, while the macro takes the start-up time of section 5, and a bench that needs that delay must add it.
+
+The macro has no Liberty view, because it is an analog oscillator. Its timing toward the logic is the clk period of section 5.
