@@ -103,7 +103,7 @@ The trimmed frequency on transistors over supply and temperature is below. It co
 
 ![Trimmed frequency](trimmed_frequency.png)
 
-Start-up after a 1 us supply ramp at code 63, from the startup bench's runs in the same CI run, is below. The plots are drawn by `make plots RUN="CI run of commit 8857a74"` from that run's folder and runs/linearity.txt.
+Start-up after a 1 us supply ramp at code 63, from the startup bench's runs in the same CI run, is below. The three plots are drawn by bench/plots.tcl from runs/linearity.txt and from the folder of that CI run. `make plots` runs the same script on the last sign-off run of this machine.
 
 ![Start-up](startup.png)
 
