@@ -78,7 +78,7 @@ The rows of the model, the trim FSM and its flow came after that run and are giv
 | flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | slow |
 | flow_hold_slack | at least 0 ns | 0.12 ns | fast |
 
-signoff/pending is empty: every row of the specification is met in these runs, and the stretch rows drift and jitter miss and gate nothing. The last whole CI run on a clean clone covered commit 0728a1b, before the model check gained its extra runs and the model its range and unknown-input handling. It ended SIGNOFF PASS on both configurations, with every row met (model_agreement -0.148 to +0.131% over its twelve check points then), the four planted faults caught and 184 own tests passed. It took 76.2 minutes on 8 cores and 434 CPU minutes while development runs of the trim bench loaded the machine, against the 120 minutes allowed and the 30 aimed at. The trim bench runs 39 transients a corner and the bit-5 fault reruns it at every corner, which with the extracted core and the mismatch rows keeps CI well over 30 minutes.
+signoff/pending is empty: every row of the specification is met in these runs, and the stretch rows drift and jitter miss and gate nothing. The last whole CI run on a clean clone covered commit 0728a1b, before the model check gained its extra runs and the model its range and unknown-input handling. It ended SIGNOFF PASS on both configurations, with every row met (model_agreement -0.148 to +0.131% over its twelve check points then), the four planted faults caught and 184 own tests passed. It took 76.2 minutes on 8 cores and 434 CPU minutes while development runs of the trim bench loaded the machine, against the 120 minutes allowed and the 30 aimed at. The trim bench runs 38 or 39 transients a corner and the bit-5 fault reruns it at every corner, which with the extracted core and the mismatch rows keeps CI well over 30 minutes.
 
 The design's own rows are all met on the extracted core: stage gain at least 3.13, the buffer's DC output from 0.009% to 99.6% of vdd, its pair drain-source voltage at least 0.129 V, the trim array's leakage load at most 0.165% (at fast), the bias stack margin at least 0.32 V, and with en low a clk level of at most 0.0005% of vdd. In that run, one duty transient of the mismatch bench reached its operating point only through ngspice's transient fallback, and its figure counts like the others.
 
