@@ -174,17 +174,14 @@ proc fsm::exact_set {code count unit} {
     variable periods
     variable ref_half_ps
     variable names
-    set load 1.0
     set parameters [dict create]
     foreach name $names {
         dict set parameters $name 0.0
     }
     for {set index 0} {$index < 6} {incr index} {
         dict set parameters c$index [expr {$unit * (1 << $index)}]
-        if {($code >> $index) & 1} {
-            set load [expr {$load + $unit * (1 << $index)}]
-        }
     }
+    set load [expr {1.0 + [fit::load $parameters $code]}]
 
     # count * half / periods must be whole
     set step [expr {$periods / [gcd $count $periods]}]

@@ -84,7 +84,6 @@ plot [join $plot_lines ", "]
 # Trimmed frequency against supply and temperature, transistors
 # ----------------------------------------------------------------------------
 set plot_lines {}
-set column 0
 foreach corner $corners {
     set folder [file join $run_folder trim $corner]
     set log [file join $folder command.log]

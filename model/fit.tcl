@@ -136,29 +136,28 @@ proc fit::two_terms {rows what} {
          [expr {($spp * $sqy - $spq * $spy) / $determinant}]
 }
 
-# kv and kv2 through the nominal point, so two supplies either side of 1.2 V
-# give the exact solution.
-proc fit::supply_law {samples} {
-    variable nominal_vdd
+# Linear and square coefficients of one axis through its nominal point, so
+# two samples either side of it give the exact solution.
+proc fit::axis_law {samples axis nominal message} {
     set rows {}
     foreach sample $samples {
-        lassign [ratio $sample supply] volts deviation
-        set offset [expr {$volts - $nominal_vdd}]
+        lassign [ratio $sample $axis] value deviation
+        set offset [expr {$value - $nominal}]
         lappend rows [list $offset [expr {$offset * $offset}] $deviation]
     }
-    two_terms $rows "the supply samples need two supplies away from 1.2 V"
+    two_terms $rows $message
 }
 
-# k1 and k2 in the same way about 27 C
+# kv and kv2 about 1.2 V
+proc fit::supply_law {samples} {
+    variable nominal_vdd
+    axis_law $samples supply $nominal_vdd "the supply samples need two supplies away from 1.2 V"
+}
+
+# k1 and k2 about 27 C
 proc fit::temperature_law {samples} {
     variable nominal_temp
-    set rows {}
-    foreach sample $samples {
-        lassign [ratio $sample temperature] celsius deviation
-        set offset [expr {$celsius - $nominal_temp}]
-        lappend rows [list $offset [expr {$offset * $offset}] $deviation]
-    }
-    two_terms $rows "the temperature samples need two temperatures away from 27 C"
+    axis_law $samples temperature $nominal_temp "the temperature samples need two temperatures away from 27 C"
 }
 
 # kvt and kvtt from samples {volts celsius frequency reference} off both
