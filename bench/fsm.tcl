@@ -240,11 +240,11 @@ proc fsm::build_cases {work case_files} {
         error "no tests/cases/model_tt.par, which the reset, load and reference cases need"
     }
 
-    # Typical set: reset, load, reference and busy cases
+    # Typical set: reset, load, reference, start and busy cases
     set tt_file [file join tests cases model_tt.par]
     set tt $recorded(tt)
     set tt_outcomes [outcomes $tt $ref_half_ps]
-    lassign [masks $tt_outcomes] typical
+    lassign [masks $tt_outcomes] typical typical_fail
     set other [expr {63 - [lindex $tt_outcomes 0 0]}]
 
     add_case reset_code     reset_code   $tt_file $tt $ref_half_ps +typical=$typical
@@ -254,6 +254,8 @@ proc fsm::build_cases {work case_files} {
     add_case load_erased    load_bad     $tt_file $tt $ref_half_ps +code=$other +word=fff
     add_case load_zeros     load_bad     $tt_file $tt $ref_half_ps +code=$other +word=000
     add_case start_clears   start_clears $tt_file $tt $ref_half_ps
+    # start held past DONE, judged by the masks that add_search gives search_tt
+    add_case start_held     start_held   $tt_file $tt $ref_half_ps +clear=$typical +set=$typical_fail
     add_search busy_requests $tt_file $tt $ref_half_ps {} any +busy=1 +code=$other
     foreach {name ratio} {ref_slow_30 0.7 ref_fast_30 1.3 ref_half_rate 0.5} {
         set half [expr {wide(round($ref_half_ps / $ratio))}]

@@ -17,6 +17,8 @@ module fsm_tb;
     localparam time BUSY_LOAD      = 64'd1_000_000_000;
     localparam time RESET_AT       = 64'd1_500_000_000;
     localparam time IDLE_WAIT      = 64'd1_200_000_000;
+    localparam int  START_EDGES    = 3;
+    localparam int  HOLD_CYCLES    = 3000;
 
     // ------------------------------------------------------------------------
     // Macro model and FSM
@@ -175,14 +177,19 @@ module fsm_tb;
     endtask
 
     // Requests are driven between edges and dropped after the edge that
-    // takes them.
-    task automatic trim_start();
+    // takes them. Start passes a two-flop synchroniser and an edge detector,
+    // so the FSM takes it on the third rising clk edge after it rises.
+    task automatic raise_start();
         @(negedge clk);
         start = 1'b1;
-        @(posedge clk);
+        repeat (START_EDGES) @(posedge clk);
         ref_at_start = ref_rises;
         #1000;
         cycles_at_start = cycles;
+    endtask
+
+    task automatic trim_start();
+        raise_start();
         start = 1'b0;
     endtask
 
@@ -237,7 +244,7 @@ module fsm_tb;
         #(BUSY_START);
         @(negedge clk);
         start = 1'b1;
-        @(posedge clk);
+        repeat (START_EDGES) @(posedge clk);
         #1000;
         start = 1'b0;
         if (done !== 1'b0) begin
@@ -259,6 +266,16 @@ module fsm_tb;
     logic search_passed;
     int   search_periods;
 
+    // The latched code and FAIL against the outcomes of the search
+    function automatic logic outcome_passed();
+        if (fail === 1'b1)
+            return set_mask[trim] === 1'b1;
+        else if (fail === 1'b0)
+            return clear_mask[trim] === 1'b1;
+        else
+            return 1'b0;
+    endfunction
+
     task automatic run_search();
         power_on();
         ref_on = 1'b1;
@@ -272,12 +289,7 @@ module fsm_tb;
             finish(1'b0, $sformatf("no DONE within %0d clk cycles", RUN_CYCLES));
         end
 
-        if (fail === 1'b1)
-            search_passed = set_mask[trim] === 1'b1;
-        else if (fail === 1'b0)
-            search_passed = clear_mask[trim] === 1'b1;
-        else
-            search_passed = 1'b0;
+        search_passed = outcome_passed();
 
         if ((drop > 0 && !dropped) || (stall > 0 && !stalled) || (busy != 0 && !busy_made))
             finish(1'b0, {"the disturbance was not applied before DONE, ", state_text()});
@@ -373,9 +385,72 @@ module fsm_tb;
             finish(1'b0, {"erased word gave ", state_text()});
         trim_start();
         if (done !== 1'b0 || fail !== 1'b0)
-            finish(1'b0, {"one clk cycle after start ", state_text()});
+            finish(1'b0, {"at the third clk edge after start rose ", state_text()});
         else
-            finish(1'b1, "DONE and FAIL cleared one clk cycle after start");
+            finish(1'b1, "DONE and FAIL cleared at the third clk edge after start rose");
+    endtask
+
+    // Start held high through the trim and 3000 clk cycles past DONE, longer
+    // than one window would need to begin a second trim and clear DONE
+    logic       holding = 1'b0;
+    logic       done_risen = 1'b0;
+    int         done_falls = 0;
+    int         idle_exits = 0;
+    logic       was_idle = 1'b1;
+    logic [5:0] held_code;
+    logic       held_fail;
+
+    always @(posedge done)
+        if (holding)
+            done_risen = 1'b1;
+
+    always @(negedge done)
+        if (holding && done_risen)
+            done_falls++;
+
+    always @(dut.state) begin
+        if (was_idle && dut.state != dut.IDLE)
+            idle_exits++;
+        was_idle = dut.state == dut.IDLE;
+    end
+
+    task automatic run_start_held();
+        power_on();
+        ref_on = 1'b1;
+        holding = 1'b1;
+        raise_start();
+
+        wait_done(RUN_CYCLES, search_done);
+        search_periods = ref_rises - ref_at_start;
+        if (!search_done) begin
+            $display("unfinished");
+            finish(1'b0, $sformatf("no DONE within %0d clk cycles", RUN_CYCLES));
+        end
+        held_code = trim;
+        held_fail = fail;
+        search_passed = outcome_passed();
+
+        repeat (HOLD_CYCLES) @(posedge clk);
+        #1000;
+        @(negedge clk);
+        start = 1'b0;
+        holding = 1'b0;
+        repeat (2 * START_EDGES) @(posedge clk);
+        #1000;
+
+        if (done_falls > 0)
+            finish(1'b0, $sformatf("DONE fell %0d times with start held, %s", done_falls, state_text()));
+        else if (idle_exits != 1)
+            finish(1'b0, $sformatf("the FSM left IDLE %0d times, %s", idle_exits, state_text()));
+        else if (done !== 1'b1 || trim !== held_code || fail !== held_fail)
+            finish(1'b0, $sformatf("code %0d, FAIL %b at DONE became %s", held_code, held_fail, state_text()));
+        else if (search_periods > MAX_PERIODS)
+            finish(1'b0, $sformatf("%s after %0d REF periods, over %0d", state_text(), search_periods, MAX_PERIODS));
+        else if (!search_passed)
+            finish(1'b0, $sformatf("%s, not an outcome of the search on the model (FAIL clear %h, set %h)",
+                                   state_text(), clear_mask, set_mask));
+        else
+            finish(1'b1, $sformatf("%s, start held %0d clk cycles past DONE", state_text(), HOLD_CYCLES));
     endtask
 
     initial begin
@@ -388,6 +463,7 @@ module fsm_tb;
         else if (scenario == "load_good")    run_load_good();
         else if (scenario == "load_bad")     run_load_bad();
         else if (scenario == "start_clears") run_start_clears();
+        else if (scenario == "start_held")   run_start_held();
         else $fatal(1, "fsm_tb: unknown scenario '%0s'", scenario);
     end
 

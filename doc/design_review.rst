@@ -382,3 +382,30 @@ transistor run was made for the review. Its findings are below.
      - None in the model. The datasheet gives the start-up time and the
        model's ports.
      - Datasheet, section 9.
+
+6 Trim FSM start
+================
+
+The case below was found in the trim FSM's start input after the reviews
+above. Its case was run with ``make fsm`` on the fixed FSM, and on the FSM
+without the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The idle FSM began a trim whenever start was high, so a start held
+       past done began a second trim at once and done fell again; a tester
+       that holds start until it sees done saw done for one clk cycle.
+     - Moderate
+     - Start acts on its rising edge after a two-flop synchroniser, so the
+       FSM takes it on the third rising clk edge after it rises, and holding
+       it begins no other trim.
+     - fsm bench case start_held (row fsm_failures), which holds start for
+       3000 clk cycles past done. It failed on the FSM without the fix.

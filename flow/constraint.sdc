@@ -26,7 +26,7 @@ set_timing_derate -late  1.05
 # Ports
 # ----------------------------------------------------------------------------
 set io_delay [expr {0.2 * $clk_period}]
-set inputs   [get_ports {start load code_in[*]}]
+set inputs   [get_ports {load code_in[*]}]
 set outputs  [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -40,10 +40,10 @@ set_output_delay -clock clk -min 0         $outputs
 # ----------------------------------------------------------------------------
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
-# REF comes from the tester and rst_n from outside the clock domain, and
-# each enters its own two-flop synchroniser. Only the wire to the first
-# stage is bounded, and it has no hold or removal check.
-set asynchronous [get_ports {reference rst_n}]
+# REF and start come from the tester and rst_n from outside the clock
+# domain, and each enters its own two-flop synchroniser. Only the wire to
+# the first stage is bounded, and it has no hold or removal check.
+set asynchronous [get_ports {reference start rst_n}]
 set_input_delay -clock clk 0 $asynchronous
 set_max_delay 20 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous

@@ -38,7 +38,7 @@ module bluro_trim #(
     logic                   upward;
 
     // ------------------------------------------------------------------------
-    // Reset and reference synchronisers
+    // Reset, reference and start synchronisers
     // ------------------------------------------------------------------------
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -57,6 +57,17 @@ module bluro_trim #(
         else          {ref_last, ref_sync, ref_meta} <= {ref_sync, ref_meta, reference};
 
     assign ref_rise = ref_sync & ~ref_last;
+
+    // A trim begins on the rising edge of start, so a start held past done
+    // does not begin another.
+    logic start_meta, start_sync, start_last;
+    logic start_rise;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) {start_last, start_sync, start_meta} <= '0;
+        else          {start_last, start_sync, start_meta} <= {start_sync, start_meta, start};
+
+    assign start_rise = start_sync & ~start_last;
 
     // ------------------------------------------------------------------------
     // Window result
@@ -95,7 +106,7 @@ module bluro_trim #(
             done           <= 1'b0;
             fail           <= 1'b0;
         end else if (state == IDLE) begin
-            if (start) begin
+            if (start_rise) begin
                 state    <= ALIGN;
                 step     <= '0;
                 watchdog <= '0;

@@ -43,7 +43,7 @@ The trim FSM `bluro_trim` has the pins below. The reference pin is named `refere
 |---|---|---|
 | clk | input | The macro's clk |
 | rst_n | input | Asynchronous reset, released synchronously. Sets the code register to the typical code (27) and clears done and fail |
-| start | input | Starts a trim while idle, and clears done and fail |
+| start | input | Taken through a two-flop synchroniser. Its rising edge starts a trim while idle and clears done and fail, so start may be a pulse of at least one clk cycle or a level held until done; holding it does not begin another trim |
 | reference | input | Tester reference, 32.768 kHz, asynchronous to clk |
 | code_in[11:0] | input | Stored word: the code in bits 5 to 0 and its complement in bits 11 to 6 |
 | load | input | While idle, copies a checked stored code into the code register without a reference |
@@ -113,7 +113,7 @@ The macro is trimmed once at test, at 1.2 V and 27 C, with the trim FSM on the s
 
 1. Power the part at 1.2 V and 27 C, hold en high and release rst_n. The code register holds the typical code (27), so the clock runs near 2.56 MHz at typical while untrimmed.
 2. Drive `reference` with a 32.768 kHz square wave whose frequency is within 0.01% of nominal. The reference's error moves the trimmed frequency by the same fraction, and a reference that is off by more than the trim range in the direction of the part's own error passes unflagged, so its accuracy is a test condition.
-3. Assert start for at least one clk cycle while the FSM is idle. Start clears done and fail. The FSM counts clk cycles over 32 reference periods (976.6 us), where 2500 counts mean 2.56 MHz and one count is 0.04%. It tries each bit from t5 down, then measures the final code and its neighbour across the target, keeps the nearer, and measures that code once more.
+3. Raise start while the FSM is idle, as a pulse of at least one clk cycle or a level held until done. A trim begins on the rising edge of start, taken through a two-flop synchroniser, and holding start high does not begin another trim. Start clears done and fail. The FSM counts clk cycles over 32 reference periods (976.6 us), where 2500 counts mean 2.56 MHz and one count is 0.04%. It tries each bit from t5 down, then measures the final code and its neighbour across the target, keeps the nearer, and measures that code once more.
 4. Wait for done. A trim takes at most nine windows, 298 reference periods (9.1 ms) from start to done. A stopped clock never sets done, so the tester must apply its own time-out, 12 ms being enough, and reject a part that misses it.
 5. Read done and fail. With fail clear, the latched code's count in its last window lies within 2500 +/- 15 (0.6%). With fail set, the count lay outside, or no reference edge arrived within 256 clk cycles (the register then returns to the typical code). Reject a part that ends with fail set.
 6. Read trim[5:0] and store the word {~trim, trim}, the complement in bits 11 to 6, in non-volatile memory.
@@ -131,7 +131,7 @@ The core (ring, loads, tail capacitors and trim arrays) is drawn by one script f
 
 ![Drawn core](bluro_core.png)
 
-The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, in 588 cells, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.12 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from a development run of `signoff sim signoff/bluro.toml flow` on commit 0728a1b's logic.
+The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, in 644 cells, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.11 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from a development run of `make flow` on the logic with the start synchroniser. Commit 0728a1b's logic, without it, took 588 cells with a hold slack of 0.12 ns.
 
 ## 9 Integration views
 
