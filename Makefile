@@ -45,6 +45,11 @@ results: build/signoff/bluro/spec/table.md
 clean:
 	rm -rf build
 
+# Core-minutes of the last sign-off runs by bench and planted fault. ROOT
+# names another tree, such as a clean clone after CI.
+cpu-table:
+	tclsh bench/cputime.tcl $(or $(ROOT),.)
+
 # ----------------------------------------------------------------------------
 # Core layout, built into build/ and never committed
 # ----------------------------------------------------------------------------

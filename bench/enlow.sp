@@ -29,9 +29,10 @@ adrive   [den] [en_in] level
 .model flop      d_dff(ic=0)
 .model level     dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
+.tran 1n 20u 0 2n
+
 .control
 set codes  = ( 0 )
-set stop   = 20u
 set prefix = rise
 set extra  = ( i(vsupply) )
 source bench/runs.control

@@ -3,6 +3,7 @@
 * ============================================================================
 * The deck supplies the nodes supply (main rail source), logic (driver rail)
 * and en_in (enable command), and sets the trim code with alterparam code.
+* A deck's .tran card may use frequency_stop, which follows the code.
 
 .include cir/bluro.spice
 
@@ -14,6 +15,19 @@
 .param c3   = {floor(code / 8)  - 2 * floor(code / 16)}
 .param c4   = {floor(code / 16) - 2 * floor(code / 32)}
 .param c5   = {floor(code / 32) - 2 * floor(code / 64)}
+
+* ----------------------------------------------------------------------------
+* Frequency run length
+* ----------------------------------------------------------------------------
+* Thirteen periods: the ring leaves its initial imbalance within two, ten
+* are judged and one is spare. The period estimate scales the extracted
+* core's typical period with the code, the corner's rppd sheet and MIM
+* factors and the supply. It lies within 2% of the trim runs at the three
+* corners, and one short by up to 8% still leaves ten settled periods. A
+* shorter run fails its amplitude check.
+.param rc_corner       = {rsh_rppd / 260 * cap_cpara}
+.param period_estimate = {312n * (1 + 0.8 * (rc_corner - 1)) * (1 + 0.0098 * code) * (1 + 0.2 * (1.2 - vdd))}
+.param frequency_stop  = {13 * period_estimate}
 
 * ----------------------------------------------------------------------------
 * Macro

@@ -128,7 +128,8 @@ proc mode_enlow {codes} {
 }
 
 # Whether each code oscillates, with the ring amplitude over the last 2 us
-# and the frequency beside it, so that mismatch shows in an analog figure.
+# and the frequency and duty cycle beside it, so that mismatch shows in an
+# analog figure.
 proc mode_cold {codes} {
     foreach code $codes {
         lassign [traces [load code_$code.dat]] times clock supply ring
@@ -139,6 +140,7 @@ proc mode_cold {codes} {
         figure ring_pp_mv [expr {1e3 * ($high - $low)}]
         if {$oscillates} {
             figure f_code${code}_mhz [expr {[measure::frequency $times $clock $supply] / 1e6}]
+            figure duty_pct [measure::duty $times $clock $supply]
         }
     }
     return 1

@@ -13,9 +13,10 @@ venable en_in  0 {vdd}
 * the ring amplitude has settled.
 .ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
 
+.tran 1n {frequency_stop} 0 2n
+
 .control
 set codes  = ( 0 1 31 32 62 63 )
-set stop   = 8u
 set prefix = code
 set extra  = (  )
 source bench/runs.control

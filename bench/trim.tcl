@@ -29,13 +29,20 @@ foreach point $law_points {
     }
 }
 
-# -jobs N sets how many ngspice runs go at once.
-foreach {option value} $argv {
-    if {$option ne "-jobs"} {
-        puts stderr "trim: unknown option $option (use -jobs N)"
-        exit 1
+# -jobs N sets how many ngspice runs go at once. -fit stops after the code
+# terms, whose runs at 1.2 V and 27 C are the shortest that give a figure of
+# the model.
+set fit_only 0
+while {[llength $argv] > 0} {
+    set argv [lassign $argv option]
+    switch -- $option {
+        -fit    {set fit_only 1}
+        -jobs   {set argv [lassign $argv jobs]}
+        default {
+            puts stderr "trim: unknown option $option (use -fit, -jobs N)"
+            exit 1
+        }
     }
-    set jobs $value
 }
 if {![string is integer -strict $jobs] || $jobs < 1} {
     puts stderr "trim: -jobs needs a whole number of at least 1"
@@ -115,10 +122,10 @@ vsupply supply 0 {vdd}
 vlogic  logic  0 {vdd}
 venable en_in  0 {vdd}
 .ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
+.tran 1n {frequency_stop} 0 2n
 
 .control
 set codes  = ( @CODE@ )
-set stop   = 8u
 set prefix = @NAME@
 set extra  = ( )
 source bench/runs.control
@@ -274,6 +281,11 @@ if {[catch {
     set search_parameters $parameters
     foreach name [lrange $fit::names [llength $fit::code_names] end] {
         dict set search_parameters $name 0.0
+    }
+    figure model_step_31_32_pct [measure::step [fit::frequency $search_parameters 31 1.2 27] \
+        [fit::frequency $search_parameters 32 1.2 27]]
+    if {$fit_only} {
+        exit 0
     }
     set search_file [file join $run_dir search.par]
     fit::write_parameters $search_file $search_parameters \

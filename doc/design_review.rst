@@ -179,8 +179,8 @@ core extracted from its layout and the bias and buffer as schematics.
        2u/4u sink, a 16u/1u mirror and a 1.6u/2.4u pair (Design failures,
        3.1). Its 40 samples at slow ran from 46.2 to 52.9% with a sigma of
        1.40% in a development run.
-     - Row duty_mismatch (bench mc_duty, codes 0 and 63, 40 samples at slow)
-       in every CI run.
+     - Row duty_mismatch in every CI run, a figure of the cold mismatch runs
+       of bench mc_cold (codes 0 and 63, 40 samples at slow, 1.08 V, -20 C).
    * - V3
      - With en low at fast, 85 C and 1.32 V the macro draws 0.99 uA, 0.68 uA
        of it as gate tunnelling in the six output gate capacitors.
@@ -204,8 +204,9 @@ core extracted from its layout and the bias and buffer as schematics.
        signoff catches it by LVS. The trim-bit fault that must move a model
        figure patches the schematic and the layout script alike and comes
        with the model.
-     - The [[fault]] of signoff/bluro_core.toml in every CI run; the model's
-       fault stands in signoff/pending as fault_model.
+     - The [[fault]] entries of both configurations in every CI run. The
+       trim-bit fault is caught by the model's step from code 31 to 32 (row
+       model_step_31_32, bench fit) at every corner.
    * - X1
      - A duty run of the extracted core at the slow, 1.32 V, -20 C crossing
        stopped on a singular matrix at the mid node of an rppd segment.

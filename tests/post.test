@@ -97,6 +97,16 @@ test post-cold {a decaying sample does not oscillate, a steady one does} -body {
         [regexp -all -line {^f_code63_mhz} $output]
 } -result {0 1 1 1 1 0}
 
+test post-cold-duty {a sample with a 40% high phase reads 40%, a decaying one gives no duty} -body {
+    set folder [fresh_folder cold_duty]
+    lassign [signals::clock 12e-6 2e-9 2.9e6 duty 0.4] times clock
+    signals::write [file join $folder code_0.dat] {time v(clk) v(vdd) v(ring)} \
+        $times $clock [signals::constant $times 1.2] [signals::ring $times 2.9e6 0.2 0]
+    write_run $folder 63 2.0e6 -6e-6
+    lassign [run_post $folder cold 0 63] status output
+    list $status [regexp -all -line {^duty_pct = } $output] [expr {abs([figure_of $output duty_pct] - 40.0) < 0.1}]
+} -result {0 1 1}
+
 test post-current {a constant 20 uA reads 20 uA} -body {
     set folder [fresh_folder current]
     lassign [signals::clock 12e-6 2e-9 2.56e6] times clock
