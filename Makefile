@@ -46,9 +46,10 @@ clean:
 	rm -rf build
 
 # Core-minutes of the last sign-off runs by bench and planted fault. ROOT
-# names another tree, such as a clean clone after CI.
+# names another tree, such as a clean clone after CI, and CPU the run's
+# measured CPU minutes, which are then shared over the benches.
 cpu-table:
-	tclsh bench/cputime.tcl $(or $(ROOT),.)
+	tclsh bench/cputime.tcl $(or $(ROOT),.) $(CPU)
 
 # ----------------------------------------------------------------------------
 # Core layout, built into build/ and never committed

@@ -16,7 +16,7 @@ venable en_in  0 {vdd}
 * the ring amplitude has settled.
 .ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
 
-.tran 1n {frequency_stop} 0 2n
+.tran 1n {frequency_stop} 0 3n
 
 .control
 set codes  = ( 31 32 )

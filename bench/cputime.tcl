@@ -1,7 +1,7 @@
 # ============================================================================
 # cputime.tcl  core-minutes of a sign-off tree, by bench and fault
 # ============================================================================
-# Usage: tclsh bench/cputime.tcl [ROOT]
+# Usage: tclsh bench/cputime.tcl [ROOT [CPU_MINUTES]]
 # Every ngspice run is one thread, so the span from its log's birth to the
 # log's last change is the core time it held. The kernel's own CPU count of
 # a run is not kept anywhere in the tree.
@@ -356,13 +356,28 @@ proc minutes {seconds} {
     format %.2f [expr {$seconds / 60.0}]
 }
 
-proc table {root} {
-    set heads {Part "ngspice runs" Transients "Simulated (us)" Core-minutes Share "Wall minutes" Notes}
-    set right {0 1 1 1 1 1 1 0}
+# cpu_minutes, when given, is the whole run's measured CPU time (user and
+# system of the run's process tree). It is shared out over the parts in
+# proportion to each part's core-minutes and wall minutes, because the tree
+# keeps no CPU count of its own.
+proc table {root {cpu_minutes ""}} {
+    set heads {Part "ngspice runs" Transients "Simulated (us)" Core-minutes Share "Wall minutes"}
+    set right {0 1 1 1 1 1 1}
+    if {$cpu_minutes ne ""} {
+        lappend heads "CPU minutes, shared"
+        lappend right 1
+    }
+    lappend heads Notes
+    lappend right 0
 
     set total_core 0.0
+    set total_held 0.0
     dict for {row values} $::rows {
         set total_core [expr {$total_core + [dict get $values core_s]}]
+        set total_held [expr {$total_held + [dict get $values core_s] + [dict get $values wall_s]}]
+    }
+    if {$cpu_minutes ne "" && $total_held <= 0} {
+        fail "the tree holds no time to share $cpu_minutes CPU minutes over"
     }
 
     # Configuration rows first, then the planted faults.
@@ -394,15 +409,26 @@ proc table {root} {
         if {[llength [dict get $values tools]] > 0} {
             set wall [minutes [dict get $values wall_s]]
         }
-        lappend lines [list $name [dict get $values runs] [dict get $values transients] \
+        set line [list $name [dict get $values runs] [dict get $values transients] \
             [format %.2f [expr {1e6 * [dict get $values simulated_s]}]] \
             [minutes [dict get $values core_s]] [share [dict get $values core_s] $total_core] \
-            $wall [join $notes "; "]]
+            $wall]
+        if {$cpu_minutes ne ""} {
+            set held [expr {[dict get $values core_s] + [dict get $values wall_s]}]
+            lappend line [format %.1f [expr {$cpu_minutes * $held / $total_held}]]
+        }
+        lappend line [join $notes "; "]
+        lappend lines $line
     }
-    lappend lines [list Total [dict get $sums runs] [dict get $sums transients] \
+    set line [list Total [dict get $sums runs] [dict get $sums transients] \
         [format %.2f [expr {1e6 * [dict get $sums simulated_s]}]] \
         [minutes [dict get $sums core_s]] [share [dict get $sums core_s] $total_core] \
-        [minutes [dict get $sums wall_s]] ""]
+        [minutes [dict get $sums wall_s]]]
+    if {$cpu_minutes ne ""} {
+        lappend line [format %.1f $cpu_minutes]
+    }
+    lappend line ""
+    lappend lines $line
 
     set widths [lmap head $heads {string length $head}]
     foreach line $lines {
@@ -418,6 +444,11 @@ proc table {root} {
         column is time, and its length is the last time in it. A transient that writes\
         no data file is not counted. Other commands are given as wall time up to their\
         last output, and one command can use more than one core."
+    if {$cpu_minutes ne ""} {
+        puts ""
+        puts "The run's measured CPU time, $cpu_minutes minutes, is shared over the parts\
+            in proportion to their core-minutes and wall minutes."
+    }
     puts ""
     puts [row_text $heads $widths {}]
     puts [row_text [lmap width $widths align $right {
@@ -451,10 +482,14 @@ proc row_text {cells widths right} {
 # ----------------------------------------------------------------------------
 
 proc main {arguments} {
-    if {[llength $arguments] > 1} {
-        fail "usage: tclsh bench/cputime.tcl \[ROOT\]"
+    if {[llength $arguments] > 2} {
+        fail "usage: tclsh bench/cputime.tcl \[ROOT \[CPU_MINUTES\]\]"
     }
     set root [file normalize [expr {[llength $arguments] ? [lindex $arguments 0] : "."}]]
+    set cpu_minutes [lindex $arguments 1]
+    if {$cpu_minutes ne "" && (![string is double -strict $cpu_minutes] || $cpu_minutes <= 0)} {
+        fail "the measured CPU time '$cpu_minutes' is not a positive number of minutes"
+    }
     set signoff [file join $root build signoff]
     if {![file isdirectory $signoff]} {
         fail "$root holds no build/signoff folder"
@@ -473,7 +508,7 @@ proc main {arguments} {
     if {[dict size $::rows] == 0} {
         fail "$signoff holds no run or command with a log"
     }
-    table $root
+    table $root $cpu_minutes
     if {[llength $unfinished] > 0} {
         puts ""
         puts "No report.json is in [join $unfinished {, }], so those runs were cut short,\

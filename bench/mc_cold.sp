@@ -14,7 +14,7 @@ venable en_in  0 PWL(0 0 1u 0 2u {vdd})
 * within 1% of its final value by 3.8 us (code 0) and 4.4 us (code 63), or
 * 4.5 us in the slowest of 16 mismatch samples. Each run ends thirteen
 * periods after 4.5 us, so the ten judged periods begin 1.8 us later still.
-.tran 1n {4.5u + frequency_stop} 0 2n
+.tran 1n {4.5u + frequency_stop} 0 3n
 
 .control
 set codes  = ( 0 63 )

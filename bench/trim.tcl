@@ -19,7 +19,7 @@ set single_bits   {1 2 4 8 16 32}
 set pairing_codes {62}
 set law_codes     {0 62}
 set law_points    {{1.08 27} {1.32 27} {1.2 -20} {1.2 85} {1.26 85} {1.14 -20}}
-set jobs          3
+set jobs          1
 
 # The fit never sees a check condition, so the check can fail.
 foreach point $law_points {
@@ -29,9 +29,10 @@ foreach point $law_points {
     }
 }
 
-# -jobs N sets how many ngspice runs go at once. -fit stops after the code
-# terms, whose runs at 1.2 V and 27 C are the shortest that give a figure of
-# the model.
+# -jobs N sets how many ngspice runs go at once. signoff already gives each
+# bench run a core of its own, so one at a time is the default. -fit stops
+# after the code terms, whose runs at 1.2 V and 27 C are the shortest that
+# give a figure of the model.
 set fit_only 0
 while {[llength $argv] > 0} {
     set argv [lassign $argv option]
@@ -106,8 +107,15 @@ proc run_name {code vdd temp} {
     format "run_%02d_%s_%s" $code $vdd $temp
 }
 
-proc write_deck {code vdd temp} {
+# A run lasts frequency_stop, from the deck's period estimate, unless stop
+# gives its length; such a run is named apart so that both keep their logs.
+proc write_deck {code vdd temp {stop ""}} {
     set name [run_name $code $vdd $temp]
+    set length "{frequency_stop}"
+    if {$stop ne ""} {
+        append name _long
+        set length [format %.4g $stop]
+    }
     set handle [open [file join $::run_dir $name.sp] w]
     puts $handle "BLURO trim run of code $code at $vdd V and $temp C"
     puts $handle $::header
@@ -115,14 +123,14 @@ proc write_deck {code vdd temp} {
     puts $handle ".param vdd=$vdd"
     puts $handle ".include $::env(SIGNOFF_NETLIST)"
     puts $handle ".include $::stdcells"
-    puts $handle [string map [list @NAME@ $name @CODE@ $code] {
+    puts $handle [string map [list @NAME@ $name @CODE@ $code @LENGTH@ $length] {
 .include bench/macro.spice
 
 vsupply supply 0 {vdd}
 vlogic  logic  0 {vdd}
 venable en_in  0 {vdd}
 .ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
-.tran 1n {frequency_stop} 0 2n
+.tran 1n @LENGTH@ 0 3n
 
 .control
 set codes  = ( @CODE@ )
@@ -159,8 +167,10 @@ proc collect_run {channel name} {
     set ::finished $name
 }
 
-# Runs every point not yet measured, at most jobs ngspice processes at a
-# time, then reads each one's frequency.
+# Runs every point not yet measured, then reads each one's frequency. A
+# ring slower than the deck's estimate, as under a wiring fault, can end its
+# run before ten settled periods. Such a point is run once more, fourteen of
+# its measured periods long, and must settle then.
 proc simulate {points} {
     set queue {}
     foreach point $points {
@@ -172,10 +182,43 @@ proc simulate {points} {
             set ::point_of($name) [list $code $vdd $temp]
         }
     }
+    run_all $queue
 
+    set longer {}
+    foreach name $queue {
+        lassign $::point_of($name) code vdd temp
+        check_log $name
+        set run [read_run $name $code]
+        if {[dict get $run settled]} {
+            set ::measured($code,$vdd,$temp) [dict get $run frequency]
+            continue
+        }
+        set stop [expr {14 * [dict get $run period]}]
+        if {$stop <= 1.05 * [dict get $run end]} {
+            error "trim: $name: ring amplitude not settled, run not counted"
+        }
+        set long [write_deck $code $vdd $temp $stop]
+        lappend longer $long
+        set ::point_of($long) [list $code $vdd $temp]
+    }
+    run_all $longer
+
+    foreach name $longer {
+        lassign $::point_of($name) code vdd temp
+        check_log $name
+        set run [read_run $name $code]
+        if {![dict get $run settled]} {
+            error "trim: $name: ring amplitude not settled, run not counted"
+        }
+        set ::measured($code,$vdd,$temp) [dict get $run frequency]
+    }
+}
+
+# At most jobs ngspice processes at a time
+proc run_all {names} {
     set ::running 0
     set ::run_failures {}
-    set waiting $queue
+    set waiting $names
     while {[llength $waiting] > 0 || $::running > 0} {
         while {$::running < $::jobs && [llength $waiting] > 0} {
             start_run [lindex $waiting 0]
@@ -186,12 +229,6 @@ proc simulate {points} {
     }
     if {[llength $::run_failures] > 0} {
         error "trim: [join $::run_failures {; }]"
-    }
-
-    foreach name $queue {
-        lassign $::point_of($name) code vdd temp
-        check_log $name
-        set ::measured($code,$vdd,$temp) [read_frequency $name $code]
     }
 }
 
@@ -206,16 +243,23 @@ proc check_log {name} {
     }
 }
 
-# A run whose ring amplitude has not settled stops the bench.
-proc read_frequency {name code} {
+# Whether the ring settled, with its frequency if it did, and otherwise the
+# mean of its last two periods and the run's end. A run with fewer than two
+# clk periods stops the bench.
+proc read_run {name code} {
     set table [measure::read_table ${name}_$code.dat]
     set times [measure::column $table 0]
     set clock [measure::column $table 1]
     set supply [lindex [measure::column $table 2] end]
-    if {![measure::oscillating $times $clock $supply [measure::column $table 3]]} {
-        error "trim: $name: ring amplitude not settled, run not counted"
+    if {[measure::oscillating $times $clock $supply [measure::column $table 3]]} {
+        return [dict create settled 1 frequency [measure::frequency $times $clock $supply]]
     }
-    return [measure::frequency $times $clock $supply]
+    set edges [measure::crossings $times $clock [expr {$supply / 2.0}] rise]
+    if {[llength $edges] < 3} {
+        error "trim: $name: [expr {max([llength $edges] - 1, 0)}] clk periods, run not counted"
+    }
+    dict create settled 0 period [measure::mean [measure::periods [lrange $edges end-2 end]]] \
+        end [lindex $times end]
 }
 
 proc frequency {code {vdd 1.2} {temp 27}} {

@@ -178,6 +178,26 @@ test cputime-total {the total adds every row, and the shares reach 100%} -body {
     list $runs $transients $simulated [near $core 15.5 6] $share [near $wall 12.5 7]
 } -result {6 6 42.00 1 100.0% 1}
 
+test cputime-cpu-share {a measured CPU time is shared by core-minutes and wall minutes} -body {
+    set code [catch {exec tclsh $::cputime [file dirname $run]/../.. 100 2>@1} output]
+    lassign [row_of $output Total] runs transients simulated core share wall total_cpu
+    set held [expr {$core + $wall}]
+    set result [list $code $total_cpu]
+    foreach part {"bluro osc" "bluro trim" "bluro fsm"} {
+        lassign [row_of $output $part] runs transients simulated core share wall cpu
+        set part_held [expr {$core + ($wall eq "" ? 0 : $wall)}]
+        lappend result [expr {abs($cpu - 100.0 * $part_held / $held) < 0.1}]
+    }
+    lassign [row_of $output "bluro osc"] - - - - - - osc_cpu
+    lassign [row_of $output "bluro trim"] - - - - - - trim_cpu
+    lappend result [expr {$trim_cpu > 2 * $osc_cpu && $osc_cpu > 8 && $osc_cpu < 14}]
+} -result {0 100.0 1 1 1 1}
+
+test cputime-cpu-not-a-number {a measured CPU time that is no positive number gives exit 1} -body {
+    set code [catch {exec tclsh $::cputime [file dirname $run]/../.. -5 2>@1} output options]
+    list [lindex [dict get $options -errorcode] end] [string match "*is not a positive number of minutes*" $output]
+} -result {1 1}
+
 # ----------------------------------------------------------------------------
 # What must fail
 # ----------------------------------------------------------------------------
