@@ -276,18 +276,23 @@ module fsm_tb;
             return 1'b0;
     endfunction
 
-    task automatic run_search();
-        power_on();
-        ref_on = 1'b1;
-        trim_start();
-        search_started = 1'b1;
-
+    // Waits for the search's DONE and counts its REF periods
+    task automatic search_end();
         wait_done(RUN_CYCLES, search_done);
         search_periods = ref_rises - ref_at_start;
         if (!search_done) begin
             $display("unfinished");
             finish(1'b0, $sformatf("no DONE within %0d clk cycles", RUN_CYCLES));
         end
+    endtask
+
+    task automatic run_search();
+        power_on();
+        ref_on = 1'b1;
+        trim_start();
+        search_started = 1'b1;
+
+        search_end();
 
         search_passed = outcome_passed();
 
@@ -420,12 +425,7 @@ module fsm_tb;
         holding = 1'b1;
         raise_start();
 
-        wait_done(RUN_CYCLES, search_done);
-        search_periods = ref_rises - ref_at_start;
-        if (!search_done) begin
-            $display("unfinished");
-            finish(1'b0, $sformatf("no DONE within %0d clk cycles", RUN_CYCLES));
-        end
+        search_end();
         held_code = trim;
         held_fail = fail;
         search_passed = outcome_passed();
