@@ -410,3 +410,37 @@ without the fix.
        it begins no other trim.
      - fsm bench case start_held (row fsm_failures), which holds start for
        3000 clk cycles past done. It failed on the FSM without the fix.
+
+7 Simulation time
+=================
+
+The review of the plan for the second cut of the ring, standby and the drawn
+bias recomputed the CI run's time and found the case below, which is fixed
+by the benches alone. The other findings of that review concern circuits that
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S4
+     - The clean-clone CI run of commit 4f3e540 took 562.8 CPU minutes
+       and 98.6 minutes on 8 cores, on a machine that development runs
+       shared. On a machine of 2 cores it could not finish within CI's 120
+       minutes. Every frequency run lasted 8 us, the duty cycle over
+       mismatch ran 80 transients of its own, and the bit-5 fault reran the
+       trim bench's 38 transients at every corner.
+     - Serious
+     - Frequency runs last thirteen estimated periods, the cold mismatch runs
+       give duty_mismatch, the bit-5 fault is caught by the model's step from
+       code 31 to 32 of an eight-run fit bench, the solver runs at reltol
+       1e-3 with a 3 ns maximum step, and the trim bench runs its points one
+       at a time (Design failures, 7.1 and 7.2). No row or sample was cut.
+     - The CPU minutes and wall time of the clean-clone CI run of commit
+       fd35eed, 171.0 CPU minutes and 29.4 minutes, with the table of
+       where they went in the README.

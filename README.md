@@ -35,56 +35,81 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the CI run of commit 8857a74 on 2026-12-21 (`signoff run signoff/bluro.toml`, last line SIGNOFF OPEN), with the core extracted from its layout (capacitance only) and the bias, buffer and buffer input routes as schematics with estimated wire loads. signoff labels such a mixed run "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. The schematic column repeats the CI run of commit d44a87b, made before the core was drawn. Between the two the buffer was recentred for duty under mismatch and the fixed MIM capacitor of each output shrank from 24.78 to 24.33 um a side to recentre the trim range after extraction (Design failures, 3.1 and 4.5), so a row's change is not due to extraction alone. doc/results.md holds the whole table of the newer run.
-
-| Row | Limit | Schematic (d44a87b) | Extracted core (8857a74) | Where, extracted |
-|---|---|---|---|---|
-| osc_typ_code4 | at least 2.56 MHz | 3.109 MHz | 3.092 MHz | typical |
-| osc_typ_code59 | at most 2.56 MHz | 2.059 MHz | 2.061 MHz | typical |
-| osc_swing | at least 90% | 100.1% | 100.1% | fast |
-| step_0_1 | 0.3 to 1.0% | 0.881 to 0.948% | 0.895 to 0.965% | slow |
-| step_31_32 | 0.3 to 1.0% | 0.667 to 0.762% | 0.552 to 0.669% | fast |
-| step_62_63 | 0.3 to 1.0% | 0.604 to 0.633% | 0.559 to 0.594% | fast |
-| trimmed_error (search on transistors) | within 1% | -0.29% | -0.38% | slow |
-| vt_error | within 5% | -2.81% | -3.03% | slow |
-| range_code4, 40 samples | at least 2.56 MHz | 2.614 MHz | 2.605 MHz | slow, sample 30 |
-| range_code59, 40 samples | at most 2.56 MHz | 2.519 MHz | 2.510 MHz | fast, sample 23 |
-| cold_oscillates, 40 samples | every sample | every sample | every sample | slow, 1.08 V, -20 C |
-| startup_supply | at most 10 us | 2.79 us | 2.76 us | slow |
-| startup_enable | at most 10 us | 2.28 us | 2.25 us | slow |
-| bias_start | at most 10 us | 1.99 us | 1.99 us | slow |
-| duty | 45 to 55% | 46.4% | 49.8 to 50.8% | fast |
-| duty_mismatch, 40 samples (own row) | 45 to 55% | not run | 46.2 to 52.9% | slow, sample 32 |
-| supply_current | at most 40 uA | 20.6 uA | 19.1 uA | typical |
-| enlow_current (own row) | at most 1 uA | 0.99 uA | 0.987 uA | fast |
-| drift (stretch) | within 2% | -2.66%, missed | -2.66%, missed | slow |
-| jitter (stretch, estimate from .noise) | at most 150 ps | 226 ps, missed | 230 ps, missed | slow |
-
-The drawn core itself is signed off by `signoff run signoff/bluro_core.toml` in the same CI run, last line SIGNOFF PASS: zero DRC errors, an LVS match, and the step from code 31 to 32 of the extracted core with the schematic bias and buffer around it met at every corner. Its area is 40671 um2 (176 by 231.5 um), and the layout fault (one load segment shorted by its metal) is caught by LVS. The picture below is drawn by `make layout-picture`.
-
-![Drawn core](doc/bluro_core.png)
-
-The rows of the model, the trim FSM and its flow came after that run and are given below from development runs on the final logic and model (the trim bench on the extracted core at each corner, `signoff sim signoff/bluro.toml trim fsm flow`). doc/datasheet.md gives every characteristic with its schematic, extracted and model figure, the trim procedure and the integration views.
+The figures below come from the clean-clone CI run of commit fd35eed on 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`). Both configurations ended SIGNOFF PASS, the four planted faults were caught and the 201 own tests passed. In `signoff run signoff/bluro.toml` the core is extracted from its layout (capacitance only) and the bias, buffer and buffer input routes are schematics with estimated wire loads, which signoff labels "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run, and the later commits change only documents, the recorded parameter sets and one testbench task.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| search_error (the FSM's search on the fitted model) | within 0.6% | -0.378 to +0.114% | slow, code 8 |
-| trimmed_error (transistors at the searched code) | within 1% | -0.378 to +0.095% | slow |
-| vt_error | within 5% | -3.03 to +2.31% | slow, 1.08 V, -20 C |
-| model_agreement (every run the fit did not use) | within 0.4% | -0.240 to +0.131% | fast, code 15 at 1.2 V, 27 C |
-| fsm_failures, 24 cases in Icarus | none | 0 | |
+| osc_typ_code4 | at least 2.56 MHz | 3.091 MHz | typical |
+| osc_typ_code59 | at most 2.56 MHz | 2.060 MHz | typical |
+| osc_swing | at least 90% | 100.8% | slow |
+| step_0_1 | 0.3 to 1.0% | 0.879 to 0.980% | slow |
+| step_31_32 | 0.3 to 1.0% | 0.550 to 0.667% | fast |
+| step_62_63 | 0.3 to 1.0% | 0.544 to 0.589% | fast |
+| search_error (the FSM's search on the fitted model) | within 0.6% | -0.252 to +0.381% | slow, code 7 |
+| trimmed_error (transistors at the searched code) | within 1% | -0.303 to +0.575% | slow |
+| vt_error | within 5% | -2.40 to +2.78% | slow |
+| model_agreement (every run the fit did not use) | within 0.4% | -0.247 to +0.124% | slow |
+| range_code4, 40 samples | at least 2.56 MHz | 2.604 MHz | slow, sample 30 |
+| range_code59, 40 samples | at most 2.56 MHz | 2.510 MHz | fast, sample 23 |
+| cold_oscillates, 40 samples | every sample | every sample | slow, 1.08 V, -20 C |
+| startup_supply | at most 10 us | 2.76 us | slow |
+| startup_enable | at most 10 us | 2.25 us | slow |
+| bias_start | at most 10 us | 1.99 us | slow |
+| duty | 45 to 55% | 49.7 to 50.8% | fast |
+| supply_current | at most 40 uA | 19.1 uA | typical |
+| fsm_failures, 25 cases in Icarus | none | 0 | |
 | fsm_reset_unknowns | none | 0 | |
 | flow_violations | none | 0 | |
-| flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | slow |
-| flow_hold_slack | at least 0 ns | 0.12 ns | fast |
+| flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | |
+| flow_hold_slack | at least 0 ns | 0.116 ns | |
+| drift (stretch) | within 2% | -2.67 to +2.62%, missed | slow |
+| jitter (stretch, estimate from .noise) | at most 150 ps | 230 ps, missed | slow |
 
-signoff/pending is empty: every row of the specification is met in these runs, and the stretch rows drift and jitter miss and gate nothing. The last whole CI run on a clean clone covered commit 0728a1b, before the model check gained its extra runs and the model its range and unknown-input handling. It ended SIGNOFF PASS on both configurations, with every row met (model_agreement -0.148 to +0.131% over its twelve check points then), the four planted faults caught and 184 own tests passed. It took 76.2 minutes on 8 cores and 434 CPU minutes while development runs of the trim bench loaded the machine, against the 120 minutes allowed and the 30 aimed at. The trim bench runs 38 or 39 transients a corner and the bit-5 fault reruns it at every corner, which with the extracted core and the mismatch rows keeps CI well over 30 minutes.
+The design's own rows, in the same run, are below.
 
-The design's own rows are all met on the extracted core: stage gain at least 3.13, the buffer's DC output from 0.009% to 99.6% of vdd, its pair drain-source voltage at least 0.129 V, the trim array's leakage load at most 0.165% (at fast), the bias stack margin at least 0.32 V, and with en low a clk level of at most 0.0005% of vdd. In that run, one duty transient of the mismatch bench reached its operating point only through ngspice's transient fallback, and its figure counts like the others.
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| stage_gain | at least 2.5 | 3.13 | slow |
+| buffer_low and buffer_high, buffer DC output | 10% and 90% of vdd | 0.009 to 99.6% | fast |
+| buffer_pair_vds | at least 0.1 V | 0.129 V | slow |
+| trim_leakage, G R_L of one trim array | at most 0.2% | 0.165% | fast |
+| bias_headroom | at least 0.1 V | 0.324 V | slow |
+| duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 46.2 to 52.9% | slow, 1.08 V, -20 C, sample 32 |
+| model_step_31_32, from the fit bench | 0.3 to 1.0% | 0.381 to 0.580% | fast |
+| enlow_clk | at most 10% of vdd | 0.0005% | fast |
+| enlow_current | at most 1 uA | 0.987 uA | fast |
 
-Before the corners were closed, `make crossings` ran the block benches at the crossings of process, supply, temperature, passives and rppd width, on the extracted core, and every row was met there (runs/crossings.txt). The closest were step_0_1 at 0.965% at slow, -20 C and 1.32 V, and code 59 at 2.511 MHz at fast with the rppd 30 nm wider.
+signoff/pending is empty. The stretch rows drift and jitter miss and gate nothing. The planted faults and the rows that caught them were the bias start-up injector on the wrong node (bias_start), the FSM keeping the farther code (fsm_failures), the bit-5 capacitor plate on vss in the schematic and the layout script (model_step_31_32, which read -22.9% at tt in a development run of the fit bench on the patched copy), and one load segment shorted in the layout script (LVS).
 
-The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% (runs/startup_reltol.txt, on the schematic). One 8 us transient of the whole macro at typical, code 27, took 38.7 s of CPU with the extracted core, against 15.2 s on the schematic (ngspice alone on the osc bench's generated deck, timed with /usr/bin/time on an idle machine). The extracted core brings 738 capacitors and 50 more nodes, one for the body of each rppd segment. The CI run of commit 8857a74 on a clean clone took 76.3 minutes on 8 cores and 391 CPU minutes, while other jobs loaded the machine (load average 10 to 14), and the CI run of commit 74043c6 on a quieter machine took 40.6 minutes and 303 CPU minutes. Both exceed the 30 minutes aimed at because each transient of the extracted core costs about 2.5 times that of the schematic, and the 80 transients of the duty mismatch row came with it. No row was cut.
+The drawn core is signed off by `signoff run signoff/bluro_core.toml` in the same run, last line SIGNOFF PASS: zero DRC errors, an LVS match, and the step from code 31 to 32 of the extracted core with the schematic bias and buffer around it at 0.551 to 0.644% over the three corners. Its area is 40671 um2 (176 by 231.5 um). The picture below is drawn by `make layout-picture`.
+
+![Drawn core](doc/bluro_core.png)
+
+Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches at the crossings of process, supply, temperature, passives and rppd width on the first cut's benches (8 us runs at reltol 1e-4), and every row was met there (runs/crossings.txt). The closest were step_0_1 at 0.965% at slow, -20 C and 1.32 V, and code 59 at 2.511 MHz at fast with the rppd 30 nm wider. The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% (runs/startup_reltol.txt, on the schematic). runs/linearity.txt gives the model's step at all 64 codes from the parameter sets that the trim bench fitted in the CI run above.
+
+### 3.1 Simulation time
+
+The CI run above took 29.4 minutes on 8 cores and 171.0 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes and, narrowly, the 30 minutes aimed at. The clean-clone CI run of commit 4f3e540, before the cuts, took 98.6 minutes and 562.8 CPU minutes, and also ended SIGNOFF PASS on both configurations. The table below shows where the time went in both runs. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. The earlier run shared the machine with development runs and, for its last 20 minutes, with the next CI run (load up to 17 on 8 cores), and its trim bench ran three ngspice runs in each of signoff's slots. Its CPU time per simulated microsecond is two to three times that of the later run, partly from that load and partly from the solver settings that the later run changed, so its figures show where the time went, not what the same benches cost on a quiet machine.
+
+| Part | Transients, 4f3e540 | Simulated (us) | CPU minutes | Transients, fd35eed | Simulated (us) | CPU minutes |
+|---|---:|---:|---:|---:|---:|---:|
+| mc_range | 160 | 1280 | 153.8 | 160 | 856 | 43.9 |
+| mc_cold | 80 | 1280 | 71.7 | 80 | 868 | 34.3 |
+| mc_duty (now a figure of mc_cold) | 80 | 640 | 50.1 | 0 | 0 | 0.0 |
+| trim | 116 | 928 | 154.5 | 117 | 602 | 33.4 |
+| fit | 0 | 0 | 0.0 | 24 | 113 | 6.0 |
+| startup | 12 | 408 | 33.6 | 12 | 408 | 18.1 |
+| steps | 18 | 144 | 22.8 | 18 | 96 | 4.8 |
+| enlow | 6 | 120 | 5.5 | 6 | 120 | 4.8 |
+| osc, current, duty | 14 | 112 | 10.3 | 14 | 75 | 3.7 |
+| bias, gain, leak, buffer_dc, jitter | 12 | 332 | 2.9 | 12 | 332 | 2.5 |
+| fsm, flow | 0 | 0 | 5.0 | 0 | 0 | 7.3 |
+| core configuration (core bench, DRC, LVS) | 6 | 48 | 5.3 | 6 | 32 | 1.4 |
+| fault trim_bit5_plate | 55 | 440 | 46.3 | 42 | 220 | 9.9 |
+| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.6 | 6 | 249 | 0.9 |
+| Total | 565 | 5981 | 562.8 | 497 | 3970 | 171.0 |
+
+The cuts keep every row and every sample. A frequency run lasts thirteen periods of its code, estimated from the code and the corner, in place of 8 us. The cold mismatch runs end thirteen periods after 4.5 us and also give duty_mismatch. The bit-5 fault is caught by the eight-run fit bench in place of the trim bench. The solver runs at reltol 1e-3 with a 3 ns maximum step, and the trim bench runs its points one at a time. Design failures, 7.1, gives each cut with the figures it moved. On 8 cores the 162 core-minutes of ngspice runs take about 20 minutes of the 29.4, and the trim bench's sequential runs, 11 to 12 minutes at each corner, run beside the others.
 
 ## 4 Use
 
@@ -117,6 +142,7 @@ The project needs these tools, which it does not build.
 | `make crossings` | Runs the block benches at the crossings of process, supply, temperature, passives and rppd width, and writes runs/crossings.txt |
 | `make startup-reltol` | Compares start-up times at reltol 1e-3 and 1e-5, and writes runs/startup_reltol.txt |
 | `make results` | Copies the table of the last `signoff run signoff/bluro.toml` into doc/results.md |
+| `make cpu-table ROOT=... CPU=...` | Prints where a finished sign-off tree's time went, by bench and planted fault, sharing the run's measured CPU minutes (CPU) over them |
 | `make fsm` | Runs the trim FSM's self-checking bench in Icarus against the recorded model parameter sets |
 | `make flow` | Runs the trim FSM through the stock OpenROAD flow into build/flow |
 | `make linearity` | Writes the model's frequency and step at all 64 codes at every corner into runs/linearity.txt |
@@ -133,7 +159,7 @@ The source is kept one block to a file and one folder to a kind of source.
 | model | The real-number SystemVerilog model and its fit |
 | rtl | The trim FSM in SystemVerilog |
 | flow | The OpenROAD flow's configuration, constraints and script for the trim FSM |
-| bench | ngspice decks, the shared transient script, the FSM's testbenches, and the Tcl measurement, post-processing, trim, FSM, flow, linearity, plot, tolerance and crossings scripts |
+| bench | ngspice decks, the shared transient script, the FSM's testbenches, and the Tcl measurement, post-processing, trim, FSM, flow, linearity, plot, tolerance, crossings and time-table scripts |
 | signoff | Sign-off configurations of the macro and of the drawn core, the locked copies of the specification's limits, and the pending list |
 | doc | Datasheet with its plots, design review table, design failure notes, the picture of the core, and the results table that `make results` writes from a sign-off run |
 | runs | Recorded results of the longer make targets |

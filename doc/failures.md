@@ -34,7 +34,7 @@ A 10u/0.5u pair gave a stage gain of 2.55 at fast with 2.7 uA, too near the 2.5 
 In this kit a 0.15 um minimum-length switch leaks 256 pA off against 188 pA at 0.2 um, so scaling switches down by bit raised the leakage load. Fix: every switch is 0.2u/0.13u; bit 5's R_on C is still near 1% of R_L C_L.
 
 ### 2.5 Frequency transient over its time budget
-A 12 us transient of the whole macro took about 20 s of CPU at typical with a 2 ns maximum step, and a 5 ns step moved the frequency by 0.09%. Fix: the ring settles within 1.5 us of its initial imbalance, so the frequency benches run 8 us, which leaves ten whole periods at the lowest frequency.
+A 12 us transient of the whole macro took about 20 s of CPU at typical with a 2 ns maximum step, and a 5 ns step moved the frequency by 0.09%. Fix: the ring settles within 1.5 us of its initial imbalance, so the frequency benches run 8 us, which leaves ten whole periods at the lowest frequency. Section 7.1 replaces the fixed length.
 
 ### 2.6 Trim range lost to mismatch and an off-centre design
 In the first whole sign-off run, code 4 at slow fell to 2.550 MHz in one of 40 mismatch samples (mean 2.601 MHz, sigma 1.09%), while code 59 at fast kept 4.0% of margin on average. The spread came mostly from the 4u/2u mirror units. Their current mismatch, about 3% by hand estimate, moves each stage's swing, to which the frequency responds with a log-sensitivity near 0.28, and enlarging them halved the spread in 10-sample runs. Fix: the mirror unit became 8u/4u (four times the area, the same W/L), which cut the sigma to about 0.46% at slow in those runs, and the fixed MIM shrank by 35 fF per output to centre the range between slow and fast. The 4 um length exceeds the plan's 1 to 2 um for tail devices. nbias then carries an estimated 1.7 pF of gate (hand figure from the gate areas), and bias_start stays under 2 us in the sign-off run.
@@ -91,3 +91,41 @@ The third model wrote the law as (1 + kv dV + kv2 dV^2)(1 + k1 dT + k2 dT^2)(1 +
 
 ### 6.4 Bit-5 pairing term
 Fix: the load is 1 + x + a5 b5 c5 (x - c5), so bit 5 counts for more beside the other bits and a code without bit 5 keeps the plain sum. Each c_i is f0 / f(2^i) - 1, and a5 is fitted from code 62. With the law of 6.3 the agreement is -0.07 to +0.03% at tt, -0.05 to +0.03% at slow and -0.15 to +0.13% at fast, and no model step falls outside 0.3 to 1.0%. The trim bench now runs 37 transients a corner, 1371 s of CPU at tt. The resistance of the bit-5 switch explains the sign of the pairing term but only about a quarter of its size by hand estimate, so the term is fitted rather than derived. The lower bits still add up to slightly less than their sum, and the model runs up to 0.24% slow at codes 7 and 15 at 1.2 V and 27 C, which are not check points. These figures come from development runs of the trim bench on the extracted core (`signoff sim` of the trim bench at each corner).
+
+## 7 Simulation time
+
+### 7.1 CI over its CPU budget
+The clean-clone CI run of commit 4f3e540 took 98.6 minutes on 8 cores and 562.8 CPU minutes, while development runs shared the machine, against a budget of 180 CPU minutes, which a machine of 2 cores needs to finish within CI's 120 minutes. Every frequency run lasted 8 us whatever its code and corner, the duty cycle over mismatch ran 80 transients of its own, and the bit-5 fault reran the trim bench's 38 transients at every corner. The README gives where the time went. The fix keeps every row and every sample, and has five parts.
+- A frequency run lasts thirteen periods of its code, estimated in bench/macro.spice from the code, the corner's rppd and MIM factors and the supply. The ring leaves its initial imbalance within two periods (at tt and code 4 the second period's amplitude is within 0.1% of the settled one), so ten settled periods remain. The cold mismatch runs end thirteen periods after 4.5 us, by when every sample had settled.
+- duty_mismatch is a figure of the cold mismatch runs, which have the same codes, corner and conditions.
+- The bit-5 fault is caught by the model's step from code 31 to 32 of a fit bench, which runs only the trim bench's first eight transients.
+- The solver runs at reltol 1e-3 in place of 1e-4. One 6 us transient at tt and code 4 (ngspice alone on the osc bench's deck, on a machine loaded by a sign-off run) took 30.1 s of CPU against 43.2 s, and its frequency moved from 3.092272 to 3.092126 MHz (-0.005%).
+- The trim bench runs its points one at a time, because signoff already runs one bench run on each core, and three at once overloaded the cores.
+
+With the first four parts the clean-clone CI run of commit 440c36b took 36.3 minutes and 227.5 CPU minutes, still over the budget, while the run of commit 4f3e540 finished beside it. The maximum step of the macro transients then went from 2 to 3 ns. On a quiet machine at reltol 1e-3 it cut a 4.5 us run at code 4 from 17.1 to 13.3 s of CPU and a 6.9 us run at code 59 from 18.6 to 14.5 s, and moved their frequencies by -0.045% and -0.017%. A 5 ns step had cut 16% at reltol 1e-4 but moved the frequency by -0.19%, and 10 ns by -0.67%, so the step stays at 3 ns. reltol 2e-3 saved only 5% at code 59. With all five parts the clean-clone CI run of commit fd35eed took 29.4 minutes and 171.0 CPU minutes, and every row was met.
+
+The shorter runs lift the frequency at the fast corner by up to 0.1%, because the period there still creeps up by about 0.12% over 8 us while the floating plates of the off trim switches settle. At fast, 1.2 V and 27 C, code 0 moved from 3.789250 to 3.792995 MHz (+0.099%) and code 32 from 2.955029 to 2.956774 MHz (+0.059%), so step_31_32 fell from 0.552 to 0.523% and step_0_1 rose from 0.895 to 0.902% (the steps bench at fast in the CI run of commit 4f3e540, and in a development run at reltol 1e-3 and 13 periods).
+
+The table below lists the figures that moved by more than 0.05% of their value from the clean-clone CI run of commit 4f3e540 to that of commit fd35eed. Each range is the least and greatest over corners and samples. At slow the search ended at code 7 in place of 8, because the two codes lie almost equally far from 2.56 MHz, and the trim rows at slow moved with it. The duty over mismatch comes from the cold mismatch runs in the later run, and the hold slack moved with the start synchroniser, not with a cut. step_0_1 at slow now keeps only 0.02 points of margin to 1.0%. The 3 ns step alone moved it from 0.966 to 0.980%, because it slowed code 1 by 0.040% and code 0 by 0.026% (the steps bench at slow in the CI runs of commits 440c36b and fd35eed).
+
+| Row | 4f3e540 | fd35eed |
+|---|---|---|
+| osc_swing | 100.13 to 100.33% | 100.79 to 102.06% |
+| step_0_1 | 0.895 to 0.965% | 0.879 to 0.980% |
+| step_31_32 | 0.552 to 0.669% | 0.550 to 0.667% |
+| step_62_63 | 0.559 to 0.594% | 0.544 to 0.589% |
+| search_error | -0.378 to +0.114% | -0.252 to +0.381% |
+| trimmed_error | -0.378 to +0.095% | -0.303 to +0.575% |
+| vt_error | -3.03 to +2.31% | -2.40 to +2.78% |
+| drift (stretch) | -2.66 to +2.62% | -2.67 to +2.62% |
+| model_agreement | -0.240 to +0.131% | -0.247 to +0.124% |
+| range_code4, worst | 2.6052 MHz | 2.6037 MHz |
+| startup_supply, worst | 2.7607 us | 2.7584 us |
+| duty | 49.76 to 50.83% | 49.74 to 50.80% |
+| supply_current | 18.97 to 19.14 uA | 18.95 to 19.07 uA |
+| duty_mismatch | 46.23 to 52.87% | 46.21 to 52.88% |
+| flow_hold_slack | 0.121 ns | 0.116 ns |
+
+
+### 7.2 The bit-5 fault escaped the fit bench
+In the CI run of commit 440c36b the bit-5 fault was not caught. With the bit-5 plate on vss its capacitor loads every code, so code 0 ran at about 2.46 MHz at tt against the estimate's 3.2 MHz. Its run ended after ten periods, the fit bench stopped on a ring that had not settled, and signoff counts a bench that fails to run as no catch. Fix: a trim or fit run that ends before its ring settles is run once more, fourteen of its measured periods long, and must settle then. Under the fault every run of the fit bench is repeated, and at tt the model's step from code 31 to 32 reads -22.9% (a development run of the fit bench on a patched copy).
