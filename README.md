@@ -79,7 +79,7 @@ The design's own rows, in the same run, are below.
 | enlow_clk | at most 10% of vdd | 0.0005% | fast |
 | enlow_current | at most 1 uA | 0.987 uA | fast |
 
-signoff/pending is empty. The stretch rows drift and jitter miss and gate nothing. The planted faults and the rows that caught them were the bias start-up injector on the wrong node (bias_start), the FSM keeping the farther code (fsm_failures), the bit-5 capacitor plate on vss in the schematic and the layout script (model_step_31_32, which read -22.9% at tt in a development run of the fit bench on the patched copy), and one load segment shorted in the layout script (LVS).
+signoff/pending is empty. The stretch rows drift and jitter miss and gate nothing. The planted faults and the rows that caught them were the bias start-up injector on the wrong node (bias_start), the FSM keeping the farther code (fsm_failures), the bit-5 capacitor plate on vss in the schematic and the layout script (model_step_31_32, which read -22.1 to -23.6% at the three corners), and one load segment shorted in the layout script (LVS).
 
 The drawn core is signed off by `signoff run signoff/bluro_core.toml` in the same run, last line SIGNOFF PASS: zero DRC errors, an LVS match, and the step from code 31 to 32 of the extracted core with the schematic bias and buffer around it at 0.551 to 0.644% over the three corners. Its area is 40671 um2 (176 by 231.5 um). The picture below is drawn by `make layout-picture`.
 

@@ -128,4 +128,4 @@ The table below lists the figures that moved by more than 0.05% of their value f
 
 
 ### 7.2 The bit-5 fault escaped the fit bench
-In the CI run of commit 440c36b the bit-5 fault was not caught. With the bit-5 plate on vss its capacitor loads every code, so code 0 ran at about 2.46 MHz at tt against the estimate's 3.2 MHz. Its run ended after ten periods, the fit bench stopped on a ring that had not settled, and signoff counts a bench that fails to run as no catch. Fix: a trim or fit run that ends before its ring settles is run once more, fourteen of its measured periods long, and must settle then. Under the fault every run of the fit bench is repeated, and at tt the model's step from code 31 to 32 reads -22.9% (a development run of the fit bench on a patched copy).
+In the CI run of commit 440c36b the bit-5 fault was not caught. With the bit-5 plate on vss its capacitor loads every code, so code 0 ran at about 2.46 MHz at tt against the estimate's 3.2 MHz. Its run ended after ten periods, the fit bench stopped on a ring that had not settled, and signoff counts a bench that fails to run as no catch. Fix: a trim or fit run that ends before its ring settles is run once more, fourteen of its measured periods long, and must settle then. In the CI run of commit fd35eed, 18 of the fault's 24 fit runs were repeated so, and the model's step from code 31 to 32 read -22.1 to -23.6% at the three corners.
