@@ -89,7 +89,7 @@ Three records come from make targets outside CI, each named with its own run. `m
 
 ### 3.1 Simulation time
 
-The CI run above took 29.4 minutes on 8 cores and 171.0 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes and, narrowly, the 30 minutes aimed at. The clean-clone CI run of commit 4f3e540, before the cuts, took 98.6 minutes and 562.8 CPU minutes, and also ended SIGNOFF PASS on both configurations. The table below shows where the time went in both runs. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. The earlier run shared the machine with development runs and, for its last 20 minutes, with the next CI run (load up to 17 on 8 cores), and its trim bench ran three ngspice runs in each of signoff's slots. Its CPU time per simulated microsecond is two to three times that of the later run, partly from that load and partly from the solver settings that the later run changed, so its figures show where the time went, not what the same benches cost on a quiet machine.
+The CI run above took 29.4 minutes on 8 cores and 171.0 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes and, narrowly, the 30 minutes aimed at. The clean-clone CI run of commit 57bdd47, which carries these documents and the parameter sets recorded from that run, gave the same sign-off table to the last digit, all four faults caught and the 201 own tests passed, in 25.8 minutes and 138.5 CPU minutes. The two runs show how much the CPU time of the same work varies on this machine. The clean-clone CI run of commit 4f3e540, before the cuts, took 98.6 minutes and 562.8 CPU minutes, and also ended SIGNOFF PASS on both configurations. The table below shows where the time went in both runs. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. The earlier run shared the machine with development runs and, for its last 20 minutes, with the next CI run (load up to 17 on 8 cores), and its trim bench ran three ngspice runs in each of signoff's slots. Its CPU time per simulated microsecond is two to three times that of the later run, partly from that load and partly from the solver settings that the later run changed, so its figures show where the time went, not what the same benches cost on a quiet machine.
 
 | Part | Transients, 4f3e540 | Simulated (us) | CPU minutes | Transients, fd35eed | Simulated (us) | CPU minutes |
 |---|---:|---:|---:|---:|---:|---:|
