@@ -25,23 +25,27 @@ venable   en_in         0       pwl(0 0 {en_start} 0 {en_start + en_rise} {vdd})
 * ----------------------------------------------------------------------------
 xen       en  en_in  vlogic  0  sg13g2_buf_1
 vibias    vdd  vdd_bias  0
-xdut      vdd_bias  0  en  nbias  seed  bluro_bias
+xdut      vdd_bias  0  en  nbias  ncas  seed  bluro_bias
 
 * ----------------------------------------------------------------------------
 * Tail load
 * ----------------------------------------------------------------------------
-* Ring tails 1 to 3, buffer tail and starved-inverter sink
-xr1       vdd  load1  0  rppd  w=2u  l=300u
-xr2       vdd  drain2  0  rppd  w=2u  l=300u
-xr3       vdd  drain3  0  rppd  w=2u  l=300u
+* Ring tails 1 to 3 with their cascodes, each loaded by a 40 kOhm half of a
+* ring load, then the buffer tail and its starved-inverter sink
+xr1       vdd  load1  0  rppd  w=2u  l=150u
+xr2       vdd  top2   0  rppd  w=2u  l=150u
+xr3       vdd  top3   0  rppd  w=2u  l=150u
 xr4       vdd  drain4  0  rppd  w=2u  l=300u
 xr5       vdd  drain5  0  rppd  w=2u  l=300u
-vprobe    load1  drain1  0
-xm1       drain1  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
-xm2       drain2  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
-xm3       drain3  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
-xm4       drain4  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
-xm5       drain5  nbias  0  0  sg13_lv_nmos  w=8u  l=4u
+vprobe    load1  top1  0
+xc1       top1    ncas   foot1  0  sg13_lv_nmos  w=30u  l=0.5u  ng=3
+xc2       top2    ncas   foot2  0  sg13_lv_nmos  w=30u  l=0.5u  ng=3
+xc3       top3    ncas   foot3  0  sg13_lv_nmos  w=30u  l=0.5u  ng=3
+xm1       foot1   nbias  0  0  sg13_lv_nmos  w=24u  l=8u  ng=3
+xm2       foot2   nbias  0  0  sg13_lv_nmos  w=24u  l=8u  ng=3
+xm3       foot3   nbias  0  0  sg13_lv_nmos  w=24u  l=8u  ng=3
+xm4       drain4  nbias  0  0  sg13_lv_nmos  w=8u  l=8u
+xm5       drain5  nbias  0  0  sg13_lv_nmos  w=3u  l=8u
 
 * Ring seed sink
 xrseed    vdd  sink  0  rppd  w=2u  l=600u

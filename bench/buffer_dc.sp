@@ -3,15 +3,17 @@ bluro_buffer dc transfer with ring-level inputs
 * buffer_dc.sp  buffer transfer across the ring's differential swing
 * ============================================================================
 
-.param swing = 0.21
-.param common = {vdd - swing/2}
+* The second cut's ring outputs swing about 0.23 V and centre about 0.29 V
+* below the rail (schematic macro at typical, code 0).
+.param swing = 0.23
+.param common = {vdd - 0.29}
 
 * supply and enable
 vsup   vdd    0      {vdd}
 ven    en     0      {vdd}
 
 * bias
-xbias  vdd    0      en     nbias  seed   bluro_bias
+xbias  vdd    0      en     nbias  ncas   seed   bluro_bias
 
 * ring-level inputs
 vcm    cm     0      {common}

@@ -9,7 +9,7 @@ set report        runs/crossings.txt
 
 # group, benches, corners
 set groups {
-    blocks {osc steps startup duty gain buffer_dc bias leak}
+    blocks {osc steps startup duty gain buffer_dc bias leak margin}
            {slow_cold_1v32 fast_hot_1v08 ss_fast_passives ff_slow_passives sf fs}
     width  {osc}
            {slow_nominal_rppd slow_narrow_rppd fast_nominal_rppd fast_wide_rppd}

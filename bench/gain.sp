@@ -7,16 +7,16 @@ bluro_stage small-signal gain at its crossing point
 * supply and bias
 vsupply vdd 0 {vdd}
 venable en  0 {vdd}
-xbias   vdd 0 en nbias seed bluro_bias
+xbias   vdd 0 en nbias ncas seed bluro_bias
 
 * A replica stage with its outputs fed back crossed to its inputs settles
 * at the balance point, which sets the common level of the stage under test.
-xcross  vdd 0 nbias level_n level_p level_p level_n bluro_stage
+xcross  vdd 0 nbias ncas level_n level_p level_p level_n bluro_stage
 
 * +/-1 mV on one input about the crossing, the stage loaded by a next stage
 vinp    inp level_p 0
-xstage  vdd 0 nbias inp level_p outp outn bluro_stage
-xnext   vdd 0 nbias outp outn next_p next_n bluro_stage
+xstage  vdd 0 nbias ncas inp level_p outp outn bluro_stage
+xnext   vdd 0 nbias ncas outp outn next_p next_n bluro_stage
 
 .control
 set wr_singlescale

@@ -17,11 +17,11 @@ BLURO period jitter estimate from delay cell noise
 * ----------------------------------------------------------------------------
 vcell    cell_vdd 0 {vdd}
 vcell_en cell_en  0 {vdd}
-xcbias   cell_vdd 0 cell_en cell_nbias cell_seed bluro_bias
-xcross   cell_vdd 0 cell_nbias level_n level_p level_p level_n bluro_stage
+xcbias   cell_vdd 0 cell_en cell_nbias cell_ncas cell_seed bluro_bias
+xcross   cell_vdd 0 cell_nbias cell_ncas level_n level_p level_p level_n bluro_stage
 vnoise   cell_inp level_p 0 ac 1
-xcell    cell_vdd 0 cell_nbias cell_inp level_p cell_outp cell_outn bluro_stage
-xnext    cell_vdd 0 cell_nbias cell_outp cell_outn next_p next_n bluro_stage
+xcell    cell_vdd 0 cell_nbias cell_ncas cell_inp level_p cell_outp cell_outn bluro_stage
+xnext    cell_vdd 0 cell_nbias cell_ncas cell_outp cell_outn next_p next_n bluro_stage
 vcode_on code_on 0 {vdd}
 xload_p  cell_outp 0 code_on code_on 0 code_on code_on 0 bluro_load
 xload_n  cell_outn 0 code_on code_on 0 code_on code_on 0 bluro_load
@@ -35,7 +35,7 @@ xload_n  cell_outn 0 code_on code_on 0 code_on code_on 0 bluro_load
 vsupply  supply 0 {macro_on * vdd}
 vlogic   logic  0 {macro_on * vdd}
 venable  en_in  0 {macro_on * vdd}
-.ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
+.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
 
 .control
 set wr_singlescale

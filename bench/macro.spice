@@ -26,7 +26,7 @@
 * corners, and one short by up to 8% still leaves ten settled periods. A
 * shorter run fails its amplitude check.
 .param rc_corner       = {rsh_rppd / 260 * cap_cpara}
-.param period_estimate = {312n * (1 + 0.8 * (rc_corner - 1)) * (1 + 0.0098 * code) * (1 + 0.2 * (1.2 - vdd))}
+.param period_estimate = {325n * (1 + 0.67 * (rc_corner - 1)) * (1 + 0.008 * code) * (1 + 0.03 * (1.2 - vdd))}
 .param frequency_stop  = {13 * period_estimate}
 
 * ----------------------------------------------------------------------------

@@ -136,9 +136,13 @@ proc measure::periods {edges} {
 # Clock figures over the settled end of a run
 # ----------------------------------------------------------------------------
 
-proc measure::frequency {times clock supply} {
+# The period is taken at the ring's rising zero crossings, which clk
+# follows one for one. A clk edge takes a nanosecond and falls between
+# solver steps of up to 3 ns, so clk periods scatter by about 0.4 ns, while
+# the ring's slow crossing interpolates within 0.02 ns.
+proc measure::frequency {times ring} {
     variable periods_judged
-    set edges [crossings $times $clock [expr {$supply / 2.0}] rise]
+    set edges [crossings $times $ring 0.0 rise]
     set last [last_edges $edges $periods_judged]
     return [expr {1.0 / [mean [periods $last]]}]
 }

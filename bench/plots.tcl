@@ -105,9 +105,7 @@ foreach corner $corners {
             }
             set table [measure::read_table $path]
             set times [measure::column $table 0]
-            set clock [measure::column $table 1]
-            set supply [lindex [measure::column $table 2] end]
-            append data "$temp [expr {[measure::frequency $times $clock $supply] / 1e6}]\n"
+            append data "$temp [expr {[measure::frequency $times [measure::column $table 3]] / 1e6}]\n"
         }
         write_file [file join $work trimmed_${corner}_$vdd.txt] $data
         lappend plot_lines "'[file join $work trimmed_${corner}_$vdd.txt]' using 1:2 with linespoints title '$corner, code $code, $vdd V'"

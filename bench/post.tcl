@@ -49,7 +49,7 @@ proc mode_frequency {codes} {
             set complete 0
             continue
         }
-        set frequency [measure::frequency $times $clock $supply]
+        set frequency [measure::frequency $times $ring]
         figure f_code${code}_mhz [expr {$frequency / 1e6}]
         figure swing_pct [measure::swing $times $clock $supply]
         figure duty_pct [measure::duty $times $clock $supply]
@@ -139,7 +139,7 @@ proc mode_cold {codes} {
         lassign [measure::extremes $times $ring [expr {$end_time - 2e-6}] $end_time] low high
         figure ring_pp_mv [expr {1e3 * ($high - $low)}]
         if {$oscillates} {
-            figure f_code${code}_mhz [expr {[measure::frequency $times $clock $supply] / 1e6}]
+            figure f_code${code}_mhz [expr {[measure::frequency $times $ring] / 1e6}]
             figure duty_pct [measure::duty $times $clock $supply]
         }
     }
@@ -210,6 +210,37 @@ proc mode_jitter {} {
     return 1
 }
 
+# Tail and cascode saturation margins, V_DS - V_DSsat in mV, at their lowest
+# over the last five whole periods. Columns: time, ring, then for each stage
+# foot, tail, the tail's V_DSsat and the cascode's V_DSsat.
+proc mode_margin {} {
+    set table [load margin.dat]
+    set times [measure::column $table 0]
+    set ring [measure::column $table 1]
+    set columns [llength [dict keys $table]]
+    if {$columns < 6 || ($columns - 2) % 4 != 0} {
+        error "post: margin.dat has $columns columns, not time, ring and four a stage"
+    }
+    set edges [measure::last_edges [measure::crossings $times $ring 0.0 rise] 5]
+    set from [lindex $edges 0]
+    set to [lindex $edges end]
+    set tail_margin Inf
+    set cascode_margin Inf
+    for {set column 2} {$column < $columns} {incr column 4} {
+        lassign [measure::window $times $from $to [measure::column $table $column] \
+            [measure::column $table [expr {$column + 1}]] [measure::column $table [expr {$column + 2}]] \
+            [measure::column $table [expr {$column + 3}]]] window foot tail tail_saturation cascode_saturation
+        foreach f $foot t $tail ts $tail_saturation cs $cascode_saturation {
+            set tail_margin [expr {min($tail_margin, $f - $ts)}]
+            set cascode_margin [expr {min($cascode_margin, $t - $f - $cs)}]
+        }
+    }
+    figure tail_margin_mv [expr {1e3 * $tail_margin}]
+    figure cascode_margin_mv [expr {1e3 * $cascode_margin}]
+    figure margin_mv [expr {1e3 * min($tail_margin, $cascode_margin)}]
+    return 1
+}
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -233,6 +264,7 @@ if {[catch {
         gain      {set complete [mode_gain]}
         transfer  {set complete [mode_transfer]}
         leak      {set complete [mode_leak $codes]}
+        margin    {set complete [mode_margin]}
         default   {error "post: unknown mode '[lindex $argv 0]'"}
     }
 } message]} {

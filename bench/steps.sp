@@ -11,7 +11,7 @@ venable en_in  0 {vdd}
 
 * Ring started unbalanced to save settling; post.tcl counts a run only once
 * the ring amplitude has settled.
-.ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
+.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
 
 .tran 1n {frequency_stop} 0 3n
 

@@ -129,7 +129,7 @@ proc write_deck {code vdd temp {stop ""}} {
 vsupply supply 0 {vdd}
 vlogic  logic  0 {vdd}
 venable en_in  0 {vdd}
-.ic v(xdut.outp)={vdd-0.05} v(xdut.outn)={vdd-0.2}
+.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
 .tran 1n @LENGTH@ 0 3n
 
 .control
@@ -251,8 +251,9 @@ proc read_run {name code} {
     set times [measure::column $table 0]
     set clock [measure::column $table 1]
     set supply [lindex [measure::column $table 2] end]
-    if {[measure::oscillating $times $clock $supply [measure::column $table 3]]} {
-        return [dict create settled 1 frequency [measure::frequency $times $clock $supply]]
+    set ring [measure::column $table 3]
+    if {[measure::oscillating $times $clock $supply $ring]} {
+        return [dict create settled 1 frequency [measure::frequency $times $ring]]
     }
     set edges [measure::crossings $times $clock [expr {$supply / 2.0}] rise]
     if {[llength $edges] < 3} {
@@ -398,6 +399,7 @@ if {[catch {
         set law($law_code) [fit::code_law [frequency $law_code] [lmap point $law_points {
             list {*}$point [frequency $law_code {*}$point]
         }]]
+        figure kv_code$law_code [dict get $law($law_code) kv]
     }
     lassign $law_codes low high
     set parameters [dict merge $parameters [fit::law_terms \

@@ -8,10 +8,10 @@
 .subckt bluro vdd vss en t0 t1 t2 t3 t4 t5 clk
 
 * bias and ring seed
-xbias   vdd vss en nbias seed                         bluro_bias
+xbias   vdd vss en nbias ncas seed                    bluro_bias
 
 * ring with its loads and trim arrays
-xcore   vdd vss nbias seed t0 t1 t2 t3 t4 t5 outp outn bluro_core
+xcore   vdd vss nbias ncas seed t0 t1 t2 t3 t4 t5 outp outn bluro_core
 
 * differential to CMOS
 xbuffer vdd vss en nbias outp outn clk                 bluro_buffer

@@ -2,23 +2,40 @@
 * bluro_bias.spice  beta-multiplier bias with start-up and ring seed
 * ============================================================================
 
-.subckt bluro_bias vdd vss en nbias seed
+.subckt bluro_bias vdd vss en nbias ncas seed
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
 * ----------------------------------------------------------------------------
-* The pair runs at half of I_B to stay in weak inversion, and the nbias branch
-* takes a doubled copy from the PMOS mirror. The pair's drains sit about 0.5 V
-* apart, and drain-induced barrier lowering at 2 um lifts the effective ratio
-* well above 8, so R_B is about 56 kOhm instead of V_T ln 8 / 1.35 uA.
-xmn_unit    ngate  ngate  vss    vss  sg13_lv_nmos w=20u  l=2u ng=2   ; W/L 10, weak inversion at 1.35 uA
-xmn_k       pbias  ngate  source vss  sg13_lv_nmos w=160u l=2u ng=16  ; K = 8 against the unit, same finger width
-xrb         source foot   vss         rppd         w=2u   l=435u      ; about 56 kOhm, 1.35 uA per branch at typical
+* The unit's drain is its gate, ngate. The K device's drain is held by the
+* cascode xmn_kcas at vc - V_GS, which the replica stack below sets about
+* 0.15 V above ngate at every corner, so neither drain follows the rail and
+* the drain-induced barrier lowering between them is the same at every
+* supply. The pair runs at half of I_B to stay in weak inversion, and the
+* nbias branch takes a doubled copy from the PMOS mirror.
+xmn_unit    ngate  ngate  vss    vss  sg13_lv_nmos w=20u  l=2u ng=2   ; W/L 10, weak inversion at 1.16 uA
+xmn_k       dk     ngate  source vss  sg13_lv_nmos w=160u l=2u ng=16  ; K = 8 against the unit, same finger width
+xmn_kcas    pbias  vc     dk     vss  sg13_lv_nmos w=20u  l=1u ng=2   ; holds the K drain off the rail, weak inversion for a low V_GS
+xrb         source foot   vss         rppd         w=2u   l=435u      ; about 56 kOhm, 1.16 uA per branch at typical
 xmn_cut     foot   en     vss    vss  sg13_lv_nmos w=4u   l=0.13u     ; opens branch two, since the K device leaks at fast with its gate low
 xmp_diode   pbias  pbias  vdd    vdd  sg13_lv_pmos w=10u  l=2u        ; W/L 5 for a low V_SG at slow and cold
 xmp_unit    ngate  pbias  vdd    vdd  sg13_lv_pmos w=10u  l=2u        ; matched to the diode
 xmp_bias    nbias  pbias  vdd    vdd  sg13_lv_pmos w=20u  l=2u ng=2   ; two units in 10 um fingers, since one 20 um finger copies only 1.6
-xmn_bias    nbias  nbias  vss    vss  sg13_lv_nmos w=8u   l=4u        ; shared mirror unit, 32 um2 so each copy matches within about 1.5%
+xmn_bias    nbias  nbias  vss    vss  sg13_lv_nmos w=8u   l=8u        ; shared mirror unit, 64 um2 for matching, W/L 1 so the tails leak little with en low
+
+* ----------------------------------------------------------------------------
+* Cascode gates
+* ----------------------------------------------------------------------------
+* Each gate is a stack of two diodes at a quarter of I_B: a replica of the
+* cascode it drives over a replica of the device below that cascode. The
+* lower replica sets the held drain, the upper one adds the cascode's own
+* V_GS, so both follow process and temperature but not the rail.
+xmp_vc      vc     pbias  vdd    vdd  sg13_lv_pmos w=2.5u l=2u        ; a quarter of I_B, a quarter of the diode's width
+xmn_vc      vc     vc     vs     vss  sg13_lv_nmos w=5u   l=1u        ; xmn_kcas at a quarter of its width, same density
+xmn_vs      vs     vs     vss    vss  sg13_lv_nmos w=2u   l=4u        ; W/L 0.5, 5 times the unit's density, sets the K drain about 0.15 V above ngate
+xmp_ncas    ncas   pbias  vdd    vdd  sg13_lv_pmos w=2.5u l=2u        ; a quarter of I_B, a quarter of the diode's width
+xmn_ncas    ncas   ncas   nfoot  vss  sg13_lv_nmos w=1.25u l=1u       ; a ring cascode at 1/24 of its width, same density
+xmn_nfoot   nfoot  nfoot  vss    vss  sg13_lv_nmos w=2u   l=8u        ; the nbias diode at 1/4 of its width and half its density, so each tail's drain sits just below nbias
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -28,6 +45,8 @@ xmn_enb     enb    en     vss    vss  sg13_lv_nmos w=0.15u l=0.13u    ; minimum 
 xmp_off     pbias  en     vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u    ; holds the mirror off
 xmn_offg    ngate  enb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u    ; clamps the pair gate
 xmn_off     nbias  enb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u    ; clamps nbias and every tail
+xmn_offc    ncas   enb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u    ; clamps the ring cascodes, which stacks them off over the tails
+xmn_offv    vc     enb    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u    ; clamps the K cascode
 
 * ----------------------------------------------------------------------------
 * Start-up latch
@@ -53,5 +72,6 @@ xmn_nand_rb stack  runb   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u    ; series p
 xmp_seed    seed   seedb  vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u    ; output inverter, drives one ring sink gate
 xmn_seed    seed   seedb  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u    ; output inverter
 xmp_inject  ngate  seedb  vdd    vdd  sg13_lv_pmos w=0.15u l=4u       ; 1 to 2 uA into the pair gate while armed
+xmp_injectc vc     seedb  vdd    vdd  sg13_lv_pmos w=0.15u l=4u       ; opens the K cascode, whose gate has no current before the loop runs
 
 .ends bluro_bias

@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 
 * tail
-xtail    tail    nbias   vss   vss   sg13_lv_nmos  w=8u    l=4u         ; exact copy of the nbias diode, so the tail carries I_B
+xtail    tail    nbias   vss   vss   sg13_lv_nmos  w=8u    l=8u         ; exact copy of the nbias diode, so the tail carries I_B
 
 * pair
 xinn     mirror  inn     tail  vss   sg13_lv_nmos  w=1.6u  l=2.4u       ; W/L 0.67 keeps V_GS above the mirror's V_SG for drain headroom, 3.84 um2 for 2.8 mV rms pair offset
@@ -22,12 +22,13 @@ xmirror  drive   mirror  vdd   vdd   sg13_lv_pmos  w=16u   l=1u   ng=4  ; matche
 * ----------------------------------------------------------------------------
 * Starved inverter
 * ----------------------------------------------------------------------------
-* xpull runs at the mirror's current density, so it meets the sink where the
-* pair balances. It is half as long as the mirror to keep the drive node
-* light, which moves the trip point by about 10 mV at drive and well under
-* 1 mV at the input.
-xpull    starve  drive   vdd   vdd   sg13_lv_pmos  w=4u    l=0.5u       ; W/L 8 at I_B/4, half the mirror's W/L at half its current
-xsink    starve  nbias   vss   vss   sg13_lv_nmos  w=2u    l=4u         ; quarter copy of the nbias diode, its slow fall on starve balances drive's slow fall
+* xpull is half as long as the mirror to keep the drive node light, which
+* moves the trip point by about 10 mV at drive and well under 1 mV at the
+* input. The sink was sized on the second cut's ring, whose outputs sit lower
+* and swing wider than the first cut's: with a quarter copy clk stayed high
+* for 51 to 52.5% of the period, with 3/8 for 50 to 51%.
+xpull    starve  drive   vdd   vdd   sg13_lv_pmos  w=4u    l=0.5u       ; W/L 8, half the mirror's W/L
+xsink    starve  nbias   vss   vss   sg13_lv_nmos  w=3u    l=8u         ; 3/8 copy of the nbias diode, its fall on starve balances the duty cycle at the ring's levels
 
 * ----------------------------------------------------------------------------
 * Clock inverters

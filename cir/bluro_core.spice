@@ -5,10 +5,10 @@
 .include bluro_ring.spice
 .include bluro_load.spice
 
-.subckt bluro_core vdd vss nbias seed t0 t1 t2 t3 t4 t5 outp outn
+.subckt bluro_core vdd vss nbias ncas seed t0 t1 t2 t3 t4 t5 outp outn
 
 * the buffer takes the third stage's outputs
-xring     vdd vss nbias seed o1p o1n o2p o2n outp outn bluro_ring
+xring     vdd vss nbias ncas seed o1p o1n o2p o2n outp outn bluro_ring
 
 * output loads
 xload_o1p o1p  vss t0 t1 t2 t3 t4 t5 bluro_load

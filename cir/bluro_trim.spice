@@ -10,12 +10,12 @@
 * A bit switched on sits behind its switch resistance, and the ring sees it
 * as roughly C - 3 R_on C^2 / (R_L C_L). Bits 2 to 5 are therefore enlarged
 * beyond their binary value, or bit 5 comes out 0.8 unit short at code 32.
-xcap0 out plate0 cap_cmim w=2.920u  l=2.920u     ; one 13.04 fF unit, with the off switch's 0.22 fF in series
-xcap1 out plate1 cap_cmim w=4.135u  l=4.135u     ; two units, as bit 0
-xcap2 out plate2 cap_cmim w=5.865u  l=5.870u     ; four units, plus 0.2 fF for R_on
-xcap3 out plate3 cap_cmim w=8.315u  l=8.315u     ; eight units, plus 0.5 fF for R_on
-xcap4 out plate4 cap_cmim w=11.785u l=11.790u    ; 16 units, plus 1.4 fF for R_on
-xcap5 out plate5 cap_cmim w=16.845u l=16.840u    ; 32 units, plus 10.7 fF for R_on
+xcap0 out plate0 cap_cmim w=3.085u  l=3.085u     ; one 14.6 fF unit, for steps under 0.9% at every corner, with the off switch's 0.22 fF in series
+xcap1 out plate1 cap_cmim w=4.370u  l=4.370u     ; two units, as bit 0
+xcap2 out plate2 cap_cmim w=6.195u  l=6.200u     ; four units, plus 0.2 fF for R_on
+xcap3 out plate3 cap_cmim w=8.785u  l=8.785u     ; eight units, plus 0.5 fF for R_on
+xcap4 out plate4 cap_cmim w=12.445u l=12.450u    ; 16 units, plus 1.4 fF for R_on
+xcap5 out plate5 cap_cmim w=17.895u l=17.890u    ; 32 units, plus about 13 fF for R_on
 
 * ----------------------------------------------------------------------------
 * Switches

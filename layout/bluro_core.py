@@ -14,43 +14,51 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 # ----------------------------------------------------------------------------
 # Device sizes, um (cir/bluro_ring.spice, bluro_load.spice, bluro_trim.spice)
 # ----------------------------------------------------------------------------
-LOAD_W,   LOAD_L   = 2.0, 309.3
+LOAD_W,   LOAD_L   = 2.0, 247.4
 SEGMENTS           = 4                 # straight rppd pieces in series per half
-PAIR_W,   PAIR_L   = 20.0, 1.0         # two fingers of PAIR_W / 2 per side
-TAIL_W,   TAIL_L   = 8.0, 4.0
+PAIR_W,   PAIR_L   = 10.0, 1.0         # two fingers of PAIR_W / 2 per side
+CAS_W,    CAS_L    = 30.0, 1.0
+TAIL_W,   TAIL_L   = 24.0, 8.0
+FINGERS            = 3                 # of the cascode and of the tail
 TAIL_CAP           = 25.77
 SEED_W,   SEED_L   = 0.15, 5.0
-GATE_W,   GATE_L   = 5.5, 5.5
-FIXED_CAP          = 24.33
-TRIM_CAPS          = [(2.920, 2.920), (4.135, 4.135), (5.865, 5.870),
-                      (8.315, 8.315), (11.785, 11.790), (16.845, 16.840)]
+GATE_W,   GATE_L   = 16.0, 4.3         # PMOS, two fingers of GATE_W / 2
+FIXED_CAP          = 26.7
+TRIM_CAPS          = [(3.085, 3.085), (4.370, 4.370), (6.195, 6.200),
+                      (8.785, 8.785), (12.445, 12.450), (17.895, 17.890)]
 SWITCH_W, SWITCH_L = 0.2, 0.13
 
 # ----------------------------------------------------------------------------
 # Floorplan, um
 # ----------------------------------------------------------------------------
-# Rows from the bottom: pairs and tails, loads, then the load resistors. Each
-# load column sits under its output's resistor terminal.
+# Rows from the bottom: pairs, cascodes and tails, loads, then the load
+# resistors. Each of the six load columns holds its fixed capacitor from 2.0,
+# its trim capacitors from CAP_LEFT and its gate capacitor's well from GATE_X,
+# with 2.2 to the next column. The resistor row, 12 halves and two dummies, is
+# centred over them. The wider of the columns and the bottom row sets the
+# core's width.
 ROW_Y        = 0.0                     # active bottom of pairs and tails
+ROW_GAP      = 0.6                     # between device outlines in the bottom row
 LOAD_Y       = 48.0                    # bottom of the load columns
-LOAD_PITCH   = 28.5
+CAP_LEFT     = 10.0                    # trim capacitors' left edge in a column
+CAP_GAP      = 1.8                     # between them: TopMetal1 space 1.64, plates up to 0.06 past the MIM
+SPINE_X      = CAP_LEFT + 1.46         # TopMetal1 over every top plate, Metal3 drop below it
+GATE_X       = CAP_LEFT + TRIM_CAPS[1][0] + 1.75   # beside the two smallest trim capacitors
+LOAD_PITCH   = round(max(2.0 + FIXED_CAP, CAP_LEFT + max(w for w, _ in TRIM_CAPS), GATE_X + 2 * GATE_L + 3.2) + 2.2, 2)
+DROP_CLEAR   = 1.5                     # between Metal3 drops and rises: 0.7 via pads, Metal3 space 0.21
 RES_PITCH    = 3.4
+RES_X        = (6 * LOAD_PITCH - RES_PITCH * (12 * SEGMENTS + 1) - LOAD_W) / 2
 FINGER_PITCH = 2.4
-LEFT, RIGHT  = -3.0, 172.0
 COLUMNS      = ['o1p', 'o2p', 'outp', 'outn', 'o2n', 'o1n']
 OUTPUT       = {'p1': 'o1p', 'n1': 'o1n', 'p2': 'o2p', 'n2': 'o2n', 'p3': 'outp', 'n3': 'outn'}
 STAGES       = [('outn', 'outp'), ('o1p', 'o1n'), ('o2p', 'o2n')]
-PAIR_X       = [70.0, 81.0, 110.0]
-TAIL_X       = [91.0, 97.0, 103.0]
-CAP_X        = [1.0, 28.27, 143.5]
-SEED_X       = 56.0
 
 layout = db.Layout()
 layout.technology_name = 'sg13g2'
 layout.dbu = 0.001
 top = layout.create_cell('bluro_core')
 
-LAYERS = {'GatPoly': 5, 'Metal1': 8, 'Metal2': 10, 'Metal3': 30, 'Metal5': 67, 'TopMetal1': 126}
+LAYERS = {'GatPoly': 5, 'Metal1': 8, 'NWell': 31, 'Metal2': 10, 'Metal3': 30, 'Metal5': 67, 'TopMetal1': 126}
 
 
 def layer(name, purpose=0):
@@ -83,14 +91,14 @@ def label(name, text, x, y):
 
 
 class Device:
-    """A placed PCell with its Metal1 pins and gates in core coordinates, left to right."""
+    """A placed PCell with its Metal1 contacts and gates in core coordinates, each once, left to right."""
 
     def __init__(self, kind, params, x, y):
         move = db.DTrans(snap(x), snap(y))
         cell = layout.create_cell(kind, 'SG13_dev', params)
         top.insert(db.DCellInstArray(cell.cell_index(), move))
-        self.pins = sorted((move * shape.dbox for shape in cell.shapes(layer('Metal1', 2)).each()), key=lambda b: b.left)
-        self.gates = sorted((move * shape.dbox for shape in cell.shapes(layer('GatPoly')).each()), key=lambda b: b.left)
+        self.pins = sorted({move * shape.dbox for shape in cell.shapes(layer('Metal1')).each()}, key=lambda b: (b.left, b.bottom))
+        self.gates = sorted({move * shape.dbox for shape in cell.shapes(layer('GatPoly')).each()}, key=lambda b: b.left)
         self.box = move * cell.dbbox()
 
 
@@ -112,17 +120,30 @@ def ptap(x, y):
     Device('ptap1', {'w': '0.78u', 'l': '0.78u'}, x - 0.39, y - 0.39)
 
 
+def footprint(kind, params):
+    """Bounding box, contact centres and gate centres of a PCell at the origin, drawn in a scratch layout."""
+    scratch = db.Layout()
+    cell = scratch.create_cell(kind, 'SG13_dev', params)
+    contacts, gates = (sorted({shape.dbox.center().x for shape in cell.shapes(scratch.layer(LAYERS[name], 0)).each()})
+                       for name in ('Metal1', 'GatPoly'))
+    return cell.dbbox(), contacts, gates
+
+
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
-SEED_Y  = ROW_Y - 5.6                  # Metal2 under the transistor row
+NCAS_Y  = ROW_Y - 6.6                  # Metal2 under the transistor row
+SEED_Y  = ROW_Y - 5.6
 NBIAS_Y = ROW_Y - 4.6
 VSS_Y   = ROW_Y - 3.6
+STRAP_Y = [ROW_Y + PAIR_W / 2 + 0.8 + step for step in range(3)]   # Metal2 over the pairs: tails, B drains, A drains
+FOOT_Y  = ROW_Y + TAIL_W / FINGERS + 1.2   # Metal1 between each tail and its cascode
+CAS_Y   = FOOT_Y + 1.2                 # active bottom of the cascodes
 TAIL_Y  = [ROW_Y + 23.5, ROW_Y + 24.5, ROW_Y + 25.5]
 OUT_Y   = {name: ROW_Y + 27.0 + 2 * index for index, name in enumerate(COLUMNS)}
 BOTTOM  = LOAD_Y - 8.0                 # Metal1 vss under the loads
 T_Y     = [LOAD_Y - 1.5 - bit for bit in range(6)]
-ENTRY_Y = LOAD_Y + 1.0 + sum(length + 1.5 for _, length in TRIM_CAPS) + FIXED_CAP + 2.6
+ENTRY_Y = LOAD_Y + 1.0 + sum(length + CAP_GAP for _, length in TRIM_CAPS) + FIXED_CAP + 3.0
 MID_Y   = {load: ENTRY_Y + 3.0 + index for index, load in enumerate(OUTPUT)}
 VDD_Y   = ENTRY_Y + 9.5
 RES_Y   = ENTRY_Y + 12.5
@@ -138,15 +159,65 @@ def drop(x, y_from, net):
 
 
 # ----------------------------------------------------------------------------
+# Bottom row, packed left to right
+# ----------------------------------------------------------------------------
+# Each device starts ROW_GAP past the one before. The pairs' gates and the
+# seed's drain rise in Metal3 to their output buses, among the load columns'
+# drops, which come down to their own buses and move with LOAD_PITCH. A pair
+# or the seed moves on right until each rise keeps DROP_CLEAR from every
+# drop, across or below it.
+PAIR_FINGER = {'w': um(PAIR_W / 2), 'l': um(PAIR_L), 'ng': '1'}
+SEED        = {'w': um(SEED_W), 'l': um(SEED_L), 'ng': '1'}
+TAIL        = {'w': um(TAIL_W), 'l': um(TAIL_L), 'ng': str(FINGERS)}
+TAIL_MIM    = {'w': um(TAIL_CAP), 'l': um(TAIL_CAP)}
+ROW         = [('cap', 0), ('cap', 1), ('pair', 0), ('pair', 1), ('seed', 0),
+               ('stack', 0), ('stack', 1), ('stack', 2), ('pair', 2), ('cap', 2)]
+DROPS       = list(zip((LOAD_PITCH * index + SPINE_X for index in range(len(COLUMNS))), COLUMNS))   # x and net of each column's drop
+
+
+def pair_nets(stage):
+    """Nets of a pair's four gate rises, left to right: inputs p and n, outputs p and n."""
+    return [*STAGES[stage], COLUMNS[stage], COLUMNS[-1 - stage]]
+
+
+def clear(x, rises):
+    """x, or the first origin right of it at which no rise comes within DROP_CLEAR of a drop."""
+    while any(abs(x + offset - x_drop) < DROP_CLEAR and OUT_Y[column] - OUT_Y[net] < DROP_CLEAR
+              for offset, net in rises for x_drop, column in DROPS):
+        x += 0.05
+    return snap(x)
+
+
+finger_box, _, (finger_gate,) = footprint('nmos', PAIR_FINGER)
+seed_box, (_, seed_drain), _ = footprint('nmos', SEED)
+outlines = {'cap':   footprint('cmim', TAIL_MIM)[0],
+            'pair':  finger_box + finger_box.moved(3 * FINGER_PITCH, 0),
+            'seed':  seed_box,
+            'stack': footprint('nmos', TAIL)[0]}
+rises = {('pair', stage): [(FINGER_PITCH * index + finger_gate, net) for index, net in enumerate(pair_nets(stage))]
+         for stage in range(3)}
+rises['seed', 0] = [(seed_drain, 'o1p')]
+
+origins = {}
+edge = 1.0 + outlines['cap'].left - ROW_GAP    # first tail capacitor at 1.0
+for kind, stage in ROW:
+    origins[kind, stage] = clear(edge + ROW_GAP - outlines[kind].left, rises.get((kind, stage), []))
+    edge = origins[kind, stage] + outlines[kind].right
+CAP_X, PAIR_X, STACK_X = ([origins[kind, stage] for stage in range(3)] for kind in ('cap', 'pair', 'stack'))
+SEED_X = origins['seed', 0]
+LEFT, RIGHT = -3.0, max(len(COLUMNS) * LOAD_PITCH, edge) + 1.0
+
+
+# ----------------------------------------------------------------------------
 # Load resistors: p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1 between two dummies
 # ----------------------------------------------------------------------------
 # A p load's output half is in the left half of the row, an n load's in the
 # right, so the six output terminals fall over the six load columns.
 ORDER = ['p1', 'n1', 'p2', 'n2', 'p3', 'n3', 'n3', 'p3', 'n2', 'p2', 'n1', 'p1']
-segments = [Device('rppd', {'w': um(LOAD_W), 'l': um(LOAD_L / SEGMENTS)}, RES_PITCH * index, RES_Y)
+segments = [Device('rppd', {'w': um(LOAD_W), 'l': um(LOAD_L / SEGMENTS)}, RES_X + RES_PITCH * index, RES_Y)
             for index in range(SEGMENTS * len(ORDER) + 2)]
-hwire('Metal2', 0.0, segments[-1].box.right, VDD_Y, 1.0)
-label('Metal2', 'vdd', 0.0, VDD_Y)
+hwire('Metal2', RES_X, segments[-1].box.right, VDD_Y, 1.0)
+label('Metal2', 'vdd', RES_X, VDD_Y)
 
 
 def head(segment, end):
@@ -205,8 +276,6 @@ T_X      = [0.5 + 0.9 * bit for bit in range(6)]
 RAIL_X   = 6.1                         # Metal1 vss rail
 SWITCH_X = 6.6
 PLATE_X  = 8.5                         # bottom-plate via beside each capacitor
-CAP_LEFT = 10.0
-SPINE_X  = CAP_LEFT + 1.46             # TopMetal1 over every top plate
 
 
 def load(x, output):
@@ -231,24 +300,27 @@ def load(x, output):
         vwire('Metal3', x + T_X[bit], centre + 0.9, T_Y[bit])
         via('Metal2', 'Metal3', x + T_X[bit], T_Y[bit])
         ptap(x + RAIL_X, centre + 2.2)
-        y += length + 1.5
+        y += length + CAP_GAP
 
     # fixed capacitor over the column, bottom plate onto the rail
     Device('cmim', {'w': um(FIXED_CAP), 'l': um(FIXED_CAP)}, x + 2.0, y)
     via('Metal1', 'Metal5', x + RAIL_X, y + 0.5)
     box('Metal1', x + RAIL_X - 0.3, BOTTOM, x + RAIL_X + 0.3, y + 0.5)
 
-    # gate capacitor beside the two smallest trim capacitors
-    gate = Device('nmos', {'w': um(GATE_W), 'l': um(GATE_L), 'ng': '1'}, x + 16.0, LOAD_Y + 1.0)
+    # gate capacitor beside the two smallest trim capacitors: a PMOS in a well of
+    # its own with its tap on the right, all on the output, gates down to vss
+    gate = Device('pmos', {'w': um(GATE_W), 'l': um(GATE_L), 'ng': '2'}, x + GATE_X, LOAD_Y + 1.0)
+    x_tap, y_top = gate.pins[-1].right + 0.92, gate.pins[0].top
+    Device('ntap1', {'w': '1u', 'l': '1u'}, x_tap, LOAD_Y + 4.5)    # inside the generated nBuLay's height (NBL.a)
+    box('NWell', gate.box.left, gate.box.bottom, x_tap + 1.24, gate.box.top)
     for pin in gate.pins:
-        box('Metal1', pin.left, LOAD_Y - 0.5, pin.right, pin.top)
-    box('Metal1', x + RAIL_X, LOAD_Y - 0.5, gate.pins[1].right, LOAD_Y - 0.1)
-    x_gate = gate_contact(gate.gates[0], LOAD_Y + 1.0 + GATE_W + 0.55)
-    via('Metal1', 'TopMetal1', x + 19.0, LOAD_Y + 8.5)
-    box('Metal1', x_gate - 0.15, LOAD_Y + 1.0 + GATE_W + 0.4, x + 19.15, LOAD_Y + 8.5)
-    box('TopMetal1', x + SPINE_X, LOAD_Y + 7.45, x + 19.0, LOAD_Y + 9.55)
-    ptap(x + 23.5, LOAD_Y + 3.0)
-    box('Metal1', gate.pins[1].left, LOAD_Y + 2.8, x + 23.5, LOAD_Y + 3.2)
+        box('Metal1', pin.left, pin.top, pin.right, y_top + 0.6)
+    box('Metal1', gate.pins[0].left, y_top + 0.2, x_tap + 0.92, y_top + 0.6)
+    box('Metal1', x_tap + 0.08, LOAD_Y + 5.0, x_tap + 0.92, y_top + 0.6)
+    via('Metal1', 'TopMetal1', gate.pins[1].center().x, LOAD_Y + 8.5)
+    box('TopMetal1', x + SPINE_X, LOAD_Y + 7.45, gate.pins[1].center().x, LOAD_Y + 9.55)
+    x_vss = [gate_contact(finger, LOAD_Y - 0.3) for finger in gate.gates]
+    hwire('Metal1', x + RAIL_X, x_vss[-1], LOAD_Y - 0.3, 0.4)
 
     # resistor terminal in on top, pairs out at the bottom
     box('TopMetal1', x + SPINE_X - 1.05, LOAD_Y - 1.0, x + SPINE_X + 1.05, ENTRY_Y)
@@ -271,23 +343,21 @@ hwire('Metal1', LEFT, RIGHT, BOTTOM, 1.0)
 # ----------------------------------------------------------------------------
 # xpair_p is A (drain on the n output), xpair_n is B.
 def pair(x, stage):
-    inp, inn = STAGES[stage]
-    outp, outn = COLUMNS[stage], COLUMNS[-1 - stage]
-    fingers = [Device('nmos', {'w': um(PAIR_W / 2), 'l': um(PAIR_L), 'ng': '1'}, x + FINGER_PITCH * index, ROW_Y)
-               for index in range(4)]
+    inp, inn, outp, outn = pair_nets(stage)
+    fingers = [Device('nmos', PAIR_FINGER, x + FINGER_PITCH * index, ROW_Y) for index in range(4)]
     a_drains = [fingers[0].pins[0], fingers[3].pins[1]]
     b_drains = [fingers[1].pins[1], fingers[2].pins[0]]
     tails = [fingers[0].pins[1], fingers[1].pins[0], fingers[2].pins[1], fingers[3].pins[0]]
     gates = [gate_contact(finger.gates[0], ROW_Y - 0.6) for finger in fingers]
 
     # sources and drains up to three straps
-    for pins, y in ((tails, ROW_Y + 10.8), (b_drains, ROW_Y + 11.8), (a_drains, ROW_Y + 12.8)):
+    for pins, y in zip((tails, b_drains, a_drains), STRAP_Y):
         for pin in pins:
             box('Metal1', pin.left, pin.top, pin.right, y)
             via('Metal1', 'Metal2', pin.center().x, y, 1, 1)
-    hwire('Metal2', tails[0].center().x, tails[-1].center().x, ROW_Y + 10.8)
-    hwire('Metal2', b_drains[0].center().x, gates[2], ROW_Y + 11.8)
-    hwire('Metal2', a_drains[0].center().x, a_drains[1].center().x, ROW_Y + 12.8)
+    hwire('Metal2', tails[0].center().x, tails[-1].center().x, STRAP_Y[0])
+    hwire('Metal2', b_drains[0].center().x, gates[2], STRAP_Y[1])
+    hwire('Metal2', a_drains[0].center().x, a_drains[1].center().x, STRAP_Y[2])
 
     # gates down to two straps
     for x_gate, y in zip(gates, (ROW_Y - 1.6, ROW_Y - 2.6, ROW_Y - 2.6, ROW_Y - 1.6)):
@@ -298,47 +368,72 @@ def pair(x, stage):
 
     # Metal3 up to the output buses
     for x_line, y, net in ((gates[0], ROW_Y - 1.6, inp), (gates[1], ROW_Y - 2.6, inn),
-                           (gates[2], ROW_Y + 11.8, outp), (gates[3], ROW_Y + 12.8, outn)):
+                           (gates[2], STRAP_Y[1], outp), (gates[3], STRAP_Y[2], outn)):
         via('Metal2', 'Metal3', x_line, y)
         drop(x_line, y, net)
 
     # tail up to its track
     x_tail = (gates[0] + gates[1]) / 2
-    via('Metal2', 'Metal3', x_tail, ROW_Y + 10.8)
-    vwire('Metal3', x_tail, ROW_Y + 10.8, TAIL_Y[stage])
+    via('Metal2', 'Metal3', x_tail, STRAP_Y[0])
+    vwire('Metal3', x_tail, STRAP_Y[0], TAIL_Y[stage])
     via('Metal2', 'Metal3', x_tail, TAIL_Y[stage])
     ptap(x_tail, VSS_Y)
     via('Metal1', 'Metal2', x_tail, VSS_Y, 1, 1)
     return x_tail
 
 
+# ----------------------------------------------------------------------------
+# Cascodes and tails, each cascode over its own tail
+# ----------------------------------------------------------------------------
+# The contacts alternate under the fingers: the tail's even ones and the
+# cascode's odd ones are foot, joined in Metal1 between the two devices.
+def stack(x, stage):
+    tail = Device('nmos', TAIL, x, ROW_Y)
+    cascode = Device('nmos', {'w': um(CAS_W), 'l': um(CAS_L), 'ng': str(FINGERS)}, x, CAS_Y)
+    foot = tail.pins[0::2] + cascode.pins[1::2]
+    for pin in foot:
+        box('Metal1', pin.left, FOOT_Y, pin.right, pin.top if pin.top < FOOT_Y else pin.bottom)
+    hwire('Metal1', min(pin.center().x for pin in foot), max(pin.center().x for pin in foot), FOOT_Y, 0.36)
+
+    # tail sources down to vss, gates each down to nbias
+    for pin in tail.pins[1::2]:
+        box('Metal1', pin.left, pin.bottom, pin.right, VSS_Y)
+        ptap(pin.center().x, VSS_Y)
+        via('Metal1', 'Metal2', pin.center().x, VSS_Y, 1, 1)
+    x_nbias = [gate_contact(gate, ROW_Y - 0.6) for gate in tail.gates]
+    for x_gate in x_nbias:
+        vwire('Metal1', x_gate, ROW_Y - 0.6, NBIAS_Y, 0.3)
+        via('Metal1', 'Metal2', x_gate, NBIAS_Y, 1, 1)
+
+    # cascode drains up to the tail track, gates joined over them and down to ncas in Metal3
+    for pin in cascode.pins[0::2]:
+        box('Metal1', pin.left, pin.top, pin.right, TAIL_Y[stage])
+        via('Metal1', 'Metal2', pin.center().x, TAIL_Y[stage], 1, 1)
+    y_gate = cascode.box.top + 0.6
+    x_ncas = [gate_contact(gate, y_gate) for gate in cascode.gates]
+    for x_gate in x_ncas:
+        via('Metal1', 'Metal2', x_gate, y_gate, 1, 1)
+    hwire('Metal2', x_ncas[0], x_ncas[-1], y_gate, 0.3)
+    via('Metal2', 'Metal3', x_ncas[1], y_gate)
+    vwire('Metal3', x_ncas[1], y_gate, NCAS_Y)
+    via('Metal2', 'Metal3', x_ncas[1], NCAS_Y)
+    return [pin.center().x for pin in cascode.pins[0::2]]
+
+
 for stage in range(3):
     x_tail = pair(PAIR_X[stage], stage)
-
-    # tail device, drain up to the track, source down to vss
-    tail = Device('nmos', {'w': um(TAIL_W), 'l': um(TAIL_L), 'ng': '1'}, TAIL_X[stage], ROW_Y)
-    drain, source = tail.pins
-    box('Metal1', drain.left, drain.top, drain.right, TAIL_Y[stage])
-    via('Metal1', 'Metal2', drain.center().x, TAIL_Y[stage], 1, 1)
-    box('Metal1', source.left, source.bottom, source.right, VSS_Y)
-    via('Metal1', 'Metal2', source.center().x, VSS_Y, 1, 1)
-    x_gate = gate_contact(tail.gates[0], ROW_Y - 0.6)
-    vwire('Metal1', x_gate, ROW_Y - 0.6, NBIAS_Y, 0.3)
-    via('Metal1', 'Metal2', x_gate, NBIAS_Y, 1, 1)
+    x_drains = stack(STACK_X[stage], stage)
 
     # tail capacitor, top plate up to the track, bottom plate to vss
-    Device('cmim', {'w': um(TAIL_CAP), 'l': um(TAIL_CAP)}, CAP_X[stage], ROW_Y - 4.4)
+    Device('cmim', TAIL_MIM, CAP_X[stage], ROW_Y - 4.4)
     x_cap = CAP_X[stage] + TAIL_CAP / 2
     box('TopMetal1', x_cap - 1.05, ROW_Y - 4.4 + TAIL_CAP - 1.0, x_cap + 1.05, TAIL_Y[stage])
     via('Metal2', 'TopMetal1', x_cap, TAIL_Y[stage])
-    hwire('Metal2', min(x_tail, drain.center().x, x_cap), max(x_tail, drain.center().x, x_cap), TAIL_Y[stage])
+    hwire('Metal2', min(x_tail, x_cap, *x_drains), max(x_tail, x_cap, *x_drains), TAIL_Y[stage])
     via('Metal2', 'Metal5', CAP_X[stage] + 0.5, VSS_Y)
 
-ptap(TAIL_X[1] - 0.7, VSS_Y)
-via('Metal1', 'Metal2', TAIL_X[1] - 0.7, VSS_Y, 1, 1)
-
 # seed sink on o1p
-seed = Device('nmos', {'w': um(SEED_W), 'l': um(SEED_L), 'ng': '1'}, SEED_X, ROW_Y + 4.0)
+seed = Device('nmos', SEED, SEED_X, ROW_Y + 4.0)
 source, drain = seed.pins
 box('Metal1', source.left, source.bottom, source.right, VSS_Y)
 via('Metal1', 'Metal2', source.center().x, VSS_Y, 1, 1)
@@ -359,10 +454,12 @@ for name, y in OUT_Y.items():
     if name in ('outp', 'outn'):
         label('Metal2', name, min(taps[name]), y)
 hwire('Metal2', LEFT, RIGHT, VSS_Y)
-hwire('Metal2', TAIL_X[0] + 2.0, RIGHT, NBIAS_Y)
+hwire('Metal2', STACK_X[0], RIGHT, NBIAS_Y)
+hwire('Metal2', STACK_X[0], RIGHT, NCAS_Y)
 hwire('Metal2', LEFT, x_gate, SEED_Y)
 label('Metal2', 'vss', LEFT, VSS_Y)
 label('Metal2', 'nbias', RIGHT, NBIAS_Y)
+label('Metal2', 'ncas', RIGHT, NCAS_Y)
 label('Metal2', 'seed', LEFT, SEED_Y)
 
 # one vss strap joins the transistor row to the loads

@@ -62,14 +62,21 @@ test crossings-bad-direction {an unknown direction is an error} -body {
     measure::crossings {0 1} {0 1} 0.5 up
 } -returnCodes error -match glob -result {*neither rise nor fall*}
 
-test frequency-known {a 2.5 MHz clock reads 2.5 MHz} -body {
-    lassign [signals::clock 10e-6 1e-9 2.5e6] times clock
-    near [measure::frequency $times $clock 1.2] 2.5e6 250.0
+test frequency-known {a 2.5 MHz ring reads 2.5 MHz} -body {
+    lassign [signals::clock 10e-6 3e-9 2.5e6] times
+    near [measure::frequency $times [signals::ring $times 2.5e6 0.2 0]] 2.5e6 2.5
+} -result 1
+
+test frequency-last-periods {a ring that slows from 3 to 2 MHz at 4 us reads 2 MHz} -body {
+    lassign [signals::clock 12e-6 1e-9 2e6] times
+    set ring [lmap time $times {expr {$time < 4e-6 ? 0.2 * sin(2 * acos(-1) * 3e6 * $time)
+        : 0.2 * sin(2 * acos(-1) * 2e6 * ($time - 4e-6))}}]
+    near [measure::frequency $times $ring] 2e6 2.0
 } -result 1
 
 test frequency-too-few-periods {fewer than ten whole periods is an error} -body {
-    lassign [signals::clock 3e-6 1e-9 2.5e6] times clock
-    measure::frequency $times $clock 1.2
+    lassign [signals::clock 3e-6 1e-9 2.5e6] times
+    measure::frequency $times [signals::ring $times 2.5e6 0.2 0]
 } -returnCodes error -match glob -result {*10 needed*}
 
 test duty-known {a 30 percent duty reads 30, not its complement} -body {

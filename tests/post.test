@@ -199,4 +199,72 @@ test post-enlow {a clk that stops high is seen, one that stops low is not} -body
         [regexp -all -inline -line {^idd_off_ua = \S+$} $output]
 } -result {0 {{clk_off_pct = 100} {clk_off_pct = 0}} {{idd_off_ua = 0.05} {idd_off_ua = 0.05}}}
 
+# A ring at 2 MHz over 4 us with three stages. Each stage is given as
+# {foot tail_low tail_saturation cascode_saturation}: foot and both
+# saturation voltages steady, the common source swinging 0.1 V down to
+# tail_low once a period. dip puts foot at 0 V for the first 0.5 us.
+proc write_margin {folder stages {dip 0}} {
+    set times {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        lappend times [expr {$index * 1e-9}]
+    }
+    set columns [list $times [signals::ring $times 2e6 0.2 0]]
+    set names {time ring}
+    set number 0
+    foreach stage $stages {
+        lassign $stage foot tail_low tail_saturation cascode_saturation
+        incr number
+        lappend columns [lmap time $times {expr {$dip && $time < 0.5e-6 ? 0.0 : $foot}}] \
+            [lmap time $times {expr {$tail_low + 0.05 * (1 + cos(2 * acos(-1) * 2e6 * $time))}}] \
+            [signals::constant $times $tail_saturation] [signals::constant $times $cascode_saturation]
+        lappend names foot$number tail$number vdss_tail$number vdss_cascode$number
+    }
+    signals::write [file join $folder margin.dat] $names {*}$columns
+}
+
+test post-margin {the tail margin of stage 2 and the cascode margin of stage 3 are the lowest} -body {
+    set folder [fresh_folder margin]
+    write_margin $folder {{0.30 0.60 0.15 0.12} {0.32 0.62 0.20 0.12} {0.30 0.55 0.15 0.10}}
+    run_post $folder margin
+} -result {0 {tail_margin_mv = 120
+cascode_margin_mv = 150
+margin_mv = 120}}
+
+test post-margin-order {the same stages in the other order give the same margins} -body {
+    set folder [fresh_folder margin]
+    write_margin $folder {{0.30 0.55 0.15 0.10} {0.30 0.60 0.15 0.12} {0.32 0.62 0.20 0.12}}
+    run_post $folder margin
+} -result {0 {tail_margin_mv = 120
+cascode_margin_mv = 150
+margin_mv = 120}}
+
+test post-margin-cascode {a cascode lower than its tail sets the margin} -body {
+    set folder [fresh_folder margin]
+    write_margin $folder {{0.30 0.40 0.10 0.06} {0.30 0.60 0.15 0.12} {0.30 0.60 0.15 0.12}}
+    lindex [run_post $folder margin] 1
+} -result {tail_margin_mv = 150
+cascode_margin_mv = 40
+margin_mv = 40}
+
+test post-margin-settling {a dip before the last five periods does not count} -body {
+    set folder [fresh_folder margin]
+    write_margin $folder {{0.30 0.60 0.15 0.12} {0.30 0.60 0.15 0.12} {0.30 0.60 0.15 0.12}} 1
+    lindex [run_post $folder margin] 1
+} -result {tail_margin_mv = 150
+cascode_margin_mv = 180
+margin_mv = 150}
+
+test post-margin-missing {a missing data file gives exit 1} -body {
+    set folder [fresh_folder margin]
+    lindex [run_post $folder margin] 0
+} -result 1
+
+test post-margin-columns {a stage with a missing column gives exit 1} -body {
+    set folder [fresh_folder margin]
+    set times {0 1e-6 2e-6}
+    signals::write [file join $folder margin.dat] {time ring foot tail vdss} \
+        $times {0 1 0} {0.3 0.3 0.3} {0.6 0.6 0.6} {0.1 0.1 0.1}
+    lindex [run_post $folder margin] 0
+} -result 1
+
 cleanupTests

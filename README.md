@@ -1,6 +1,6 @@
 # BLURO
 
-BLURO is a production-trimmed 2.56 MHz system clock for low-voltage microcontrollers, built as a hard macro on IHP SG13G2 for a 1.08 to 1.32 V core rail. A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, an NMOS tail and a cap_cmim on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. The frequency is trimmed with capacitance: a 6-bit binary array of MIM capacitors, switched to ground by NMOS, sits on each of the six ring outputs. A weak-inversion beta multiplier biases the tails, and a mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock.
+BLURO is a production-trimmed 2.56 MHz system clock for low-voltage microcontrollers, built as a hard macro on IHP SG13G2 for a 1.08 to 1.32 V core rail. A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, a cascoded NMOS tail and a cap_cmim on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. Each output is loaded by a fixed MIM capacitor, a PMOS gate capacitor and a 6-bit binary array of MIM capacitors switched to ground by NMOS, which trims the frequency. A weak-inversion beta multiplier biases the tails and their cascodes, with the drains of its pair held off the rail, so the frequency moves by about 3% per volt of supply. A mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock.
 
 ## 1 Block diagram
 
@@ -9,10 +9,10 @@ The macro's blocks and signals are shown below.
 ```
             en                         t0..t5 (trim code)
             |                               |
-      +-----v------+  nbias, seed  +--------v-----------------------------+
-vdd ->| bluro_bias |-------------->| bluro_core                           |
-      | beta mult. |               |  three delay cells in a ring         |
-      | start-up   |               |  six output loads: fixed MIM, NMOS   |
+      +-----v------+  nbias, ncas, +--------v-----------------------------+
+vdd ->| bluro_bias |  seed         | bluro_core                           |
+      | beta mult. |-------------->|  three delay cells in a ring         |
+      | start-up   |               |  six output loads: fixed MIM, PMOS   |
       +------------+               |  gate capacitor, 6-bit MIM trim      |
             | nbias                +-------------------+------------------+
             |                               outp, outn |

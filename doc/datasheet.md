@@ -4,7 +4,7 @@
 
 BLURO is a 2.56 MHz system clock for microcontrollers that run from a 1.08 to 1.32 V core rail. It starts from the rail without a crystal and is trimmed once at test against a 32.768 kHz reference, after which its code is stored in the microcontroller's non-volatile memory and reloaded after every reset.
 
-A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, an NMOS tail and a MIM capacitor on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. The frequency is trimmed with capacitance: a 6-bit binary array of MIM capacitors, switched to ground by NMOS, sits on each of the ring's six outputs. A weak-inversion beta multiplier biases the tails, and a mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock. The trim FSM, `bluro_trim`, is synthesised into sg13g2 standard cells. It counts clock cycles against the reference, searches the code from its top bit down, keeps the nearer of the final code and its neighbour, and latches it.
+A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, a cascoded NMOS tail and a MIM capacitor on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. Each of the ring's six outputs carries a fixed MIM capacitor, a PMOS gate capacitor and a 6-bit binary array of MIM capacitors switched to ground by NMOS, which trims the frequency. A weak-inversion beta multiplier biases the tails and their cascodes. Its pair's drains and the tails' drains are held off the rail, so the supply moves the frequency by about 3% per volt. A mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock. The trim FSM, `bluro_trim`, is synthesised into sg13g2 standard cells. It counts clock cycles against the reference, searches the code from its top bit down, keeps the nearer of the final code and its neighbour, and latches it.
 
 ## 2 Block diagram
 
@@ -13,10 +13,10 @@ The analog macro and the trim FSM connect as shown below.
 ```
               en                     trim[5:0] from bluro_trim
               |                          |
-         +----v-----+   nbias   +--------v-----------------------------+
- vdd --->| bias     |---------->| core: ring of 3 stages               |
+         +----v-----+nbias, ncas+--------v-----------------------------+
+ vdd --->| bias     |---------->| core: ring of 3 stages, cascoded tails|
          | beta mult|     |     | 6 rppd loads, 3 tail MIM capacitors  |
-         | start-up |     |     | 6 trim arrays (6 bit, MIM and NMOS)  |
+         | start-up |     |     | 6 loads: MIM, PMOS gate, 6-bit trim  |
          +----------+     |     +--------------------------+-----------+
                           |                     outp, outn |
                           |     +--------------------------v-----------+

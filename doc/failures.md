@@ -129,3 +129,47 @@ The table below lists the figures that moved by more than 0.05% of their value f
 
 ### 7.2 The bit-5 fault escaped the fit bench
 In the CI run of commit 440c36b the bit-5 fault was not caught. With the bit-5 plate on vss its capacitor loads every code, so code 0 ran at about 2.46 MHz at tt against the estimate's 3.2 MHz. Its run ended after ten periods, the fit bench stopped on a ring that had not settled, and signoff counts a bench that fails to run as no catch. Fix: a trim or fit run that ends before its ring settles is run once more, fourteen of its measured periods long, and must settle then. In the CI run of commit fd35eed, 18 of the fault's 24 fit runs were repeated so, and the model's step from code 31 to 32 read -22.1 to -23.6% at the three corners.
+
+## 8 Second cut of the ring and bias
+
+### 8.1 Where the first cut's supply coefficient came from
+The first cut's frequency rose with the rail by 0.17 per volt at typical and 0.20 per volt at slow. Before anything was changed, the share of each path was measured on the first cut's schematic macro (commit def3470) at code 0, in 6 us transients at reltol 1e-3, taking the frequency over the eight periods from the eighth rising crossing of the ring's output and the currents as averages over the same periods. Three cases were run at 1.08, 1.2 and 1.32 V:
+
+- A, the whole macro on the rail.
+- B, the bias block and the buffer on their own 1.2 V rail, the ring alone on the swept rail. This takes out the beta multiplier and its nbias copy.
+- C, as B, with each tail replaced by an ideal current source at case A's 1.2 V value. This also takes out the tails.
+
+The table below gives the fitted supply coefficient of each case, with the corner's own temperature.
+
+| Figure | tt, 27 C | slow, -20 C |
+|---|---|---|
+| kv, case A, per volt | 0.173 | 0.204 |
+| kv, case B, per volt | 0.090 | 0.103 |
+| kv, case C, per volt | 0.007 | -0.002 |
+| I_B with the ring removed, 1.08 / 1.2 / 1.32 V, uA | 1.306 / 1.349 / 1.386 | 0.970 / 1.007 / 1.040 |
+| Tail current I_T, case A, 1.08 / 1.2 / 1.32 V, uA | 3.09 / 3.28 / 3.45 | 2.28 / 2.45 / 2.60 |
+| Swing I_T R_L at 1.2 V, V | 0.263 | 0.216 |
+| Tail drain, case A, 1.08 / 1.2 / 1.32 V, V | 0.723 / 0.827 / 0.931 | 0.678 / 0.782 / 0.886 |
+| K device drain (pbias), 1.08 / 1.32 V, V | 0.682 / 0.919 | 0.627 / 0.864 |
+| Unit device drain (ngate), 1.08 / 1.32 V, V | 0.169 / 0.171 | 0.236 / 0.238 |
+| Frequency gain for +5% of I_T, case C at 1.2 V | +1.75% | +1.80% |
+
+The frequency's log-sensitivity to the tail current is therefore 0.36 at typical and 0.37 at slow, not the 0.28 of note 2.6. The bias loop (case A less case B) carries 0.083 per volt at typical and 0.101 at slow, about half of kv. The tails (case B less case C) carry 0.083 and 0.105 per volt, the other half, since each tail's drain follows the rail at 0.43 V per volt. The ring's own supply path is under 0.01 per volt. The plan had expected up to 0.16 per volt from the bias loop and less from the tails, so the second cut treats both paths as equal.
+
+### 8.2 The K cascode starved the start-up
+The first draw of the second cut's bias did not start after en at slow. The bias bench read a settling time of 40 us, the length of the run, with the seed still high. The K cascode's gate takes its current from a copy of pbias, which carries nothing before the loop runs, so the injector could lift ngate but the K branch stayed cut. Fix: a second injector of the same size lifts the cascode's gate while the seed is armed. The bias then settled 1.64 and 2.29 us after the ramp and after en at slow (`signoff sim signoff/bluro.toml bias --corner slow --schematic`).
+
+### 8.3 Power-down current over its limit
+With three 8u/4u mirror units in each tail, the first draw's power-down current at fast, 85 C and 1.32 V read 1.094 uA against the project's 1 uA row (enlow bench on the schematic). An operating point with en low showed 103 nA in each tail stack, where the first cut's single unit leaked about 65 nA. Lengthening the cascode from 0.5 to 1 um moved the current only to 1.088 uA, because the tail itself sets the stack's leakage. Fix: every mirror unit on nbias went from 8u/4u to 8u/8u (the nbias diode, the tails, the buffer's tail and sink), which halves each unit's leakage and doubles its area against mismatch. The current then read 0.969 uA, and the saturation margins 66 mV at fast and 89 mV at slow (margin bench at 1.08 V, schematic).
+
+### 8.4 Steps against the trim range
+The second cut's first loads (a 13.8 fF unit, an NMOS gate capacitor and a 1.27 pF fixed capacitor) gave a step from code 0 to 1 of 1.003% at typical on the extracted core, over the specification's 1%, and the nominal trim range reached only 1.6% past 2.56 MHz at code 59 and fast process (steps and osc benches at 1.2 V and 27 C). A smaller unit brought the steps under 0.9% but left about 1.8% each side before mismatch, because the frequency's spread from slow to fast process was 1.374 at code 4. Runs with one corner library changed at a time gave that spread as 1.207 from the resistors, 1.145 from the capacitors and under 0.5% from the transistors. Fix: the NMOS gate capacitor became a PMOS of twice its area (gate on vss, source, drain and well on the output), with the fixed MIM reduced to match. Its capacitance falls at slow process where the MIM's rises, and the spread at code 4 fell to 1.302 on the schematic. A PMOS gate also leaks about a tenth of an NMOS one in power-down (12.5 against 119 nA for the first cut's size at fast, 85 C and 1.32 V), and the power-down current fell from 0.969 to 0.438 uA (enlow bench, schematic).
+
+### 8.5 Frequency rising at fast and 85 C
+With 80 kOhm loads and a W/L of 20 in the pairs, the trim bench at fast (schematic) read a vt_error of +5.62% at 1.08 V and 85 C, over the specification's 5%. The frequency at code 55 rose 1.2% from 27 to 60 C and another 3.0% from 60 to 85 C, while typical rose 1.2% and slow 0.7% from 27 to 85 C. The tail current rises 20% from 27 to 85 C with the beta multiplier's thermal voltage, and at fast and 85 C the swing grew until the pair's drain on the low side came within about 75 mV of its common source, so the pair entered its linear region. Fix: 64 kOhm loads and a W/L of 10 in the pairs, which lower the swing by a fifth and raise the pair's gate-source voltage. The rise from 27 to 85 C at fast fell to 0.5% (schematic macro at code 55 and 1.2 V), and the capacitors were scaled up by 14% to bring the frequency back.
+
+### 8.6 Frequency measured on the ring
+The clk edges take about a nanosecond and fall between solver steps of up to 3 ns, so the periods read from clk scattered by about 0.4 ns at reltol 1e-3. At typical this moved the step from code 0 to 1 by up to 0.05 points between runs. The frequency is now taken at the rising zero crossings of the ring's differential output, which clk follows one for one and whose periods scatter by about 0.02 ns.
+
+### 8.7 The trim plates settle over microseconds
+In a 12 us run at typical and code 0 the period grew from 309.2 to 311.3 ns with a time constant of about 1.5 us, and code 63 did not move. The plates of the off trim switches start from the operating point at 0 V, swing below vss with the output, and the off switch conducts on each negative swing until the plate has moved up. The ring now starts from outputs 0.23 and 0.33 V below the rail, near its running level, which cut the drift from 0.7% to 0.4%. A frequency run of 13 periods therefore reads up to about 0.3% above the settled frequency at low codes, in the trim bench and in the steps and range benches alike. The steps are hardly moved, since code 0 and code 1 drift together (0.986% after 13 periods against 0.964% settled, extracted core at typical).
