@@ -16,7 +16,9 @@ venable en_in  0 {vdd}
 * the ring amplitude has settled.
 .ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
 
-.tran 1n {frequency_stop} 0 3n
+* Sixteen periods of the code, so that an array whose code 31 loads the ring
+* like code 63 still settles for ten periods and gives its step.
+.tran 1n {frequency_stop * 4 / 3} 0 4n
 
 .control
 set codes  = ( 31 32 )

@@ -10,11 +10,11 @@ vsupply supply 0 PWL(0 0 1u 0 2u {vdd})
 vlogic  logic  0 PWL(0 0 1u 0 2u {vdd})
 venable en_in  0 PWL(0 0 1u 0 2u {vdd})
 
-* Without mismatch the ring runs from about 3 us, and its amplitude is
-* within 1% of its final value by 3.8 us (code 0) and 4.4 us (code 63), or
-* 4.5 us in the slowest of 16 mismatch samples. Each run ends thirteen
-* periods after 4.5 us, so the ten judged periods begin 1.8 us later still.
-.tran 1n {4.5u + frequency_stop} 0 3n
+* Over the 40 mismatch samples of the CI run of commit a586ad0 the ring's
+* amplitude was within 1% of its final value by 3.91 us at code 0 and 4.28 us
+* at code 63. Each run ends twelve periods after 3.6 us, so the ten judged
+* periods begin after about 4.3 us at code 0 and 4.7 us at code 63.
+.tran 1n {3.6u + frequency_stop} 0 4n
 
 .control
 set codes  = ( 0 63 )

@@ -30,17 +30,13 @@ foreach point $law_points {
 }
 
 # -jobs N sets how many ngspice runs go at once. signoff already gives each
-# bench run a core of its own, so one at a time is the default. -fit stops
-# after the code terms, whose runs at 1.2 V and 27 C are the shortest that
-# give a figure of the model.
-set fit_only 0
+# bench run a core of its own, so one at a time is the default.
 while {[llength $argv] > 0} {
     set argv [lassign $argv option]
     switch -- $option {
-        -fit    {set fit_only 1}
         -jobs   {set argv [lassign $argv jobs]}
         default {
-            puts stderr "trim: unknown option $option (use -fit, -jobs N)"
+            puts stderr "trim: unknown option $option (use -jobs N)"
             exit 1
         }
     }
@@ -130,7 +126,7 @@ vsupply supply 0 {vdd}
 vlogic  logic  0 {vdd}
 venable en_in  0 {vdd}
 .ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
-.tran 1n @LENGTH@ 0 3n
+.tran 1n @LENGTH@ 0 4n
 
 .control
 set codes  = ( @CODE@ )
@@ -329,9 +325,6 @@ if {[catch {
     }
     figure model_step_31_32_pct [measure::step [fit::frequency $search_parameters 31 1.2 27] \
         [fit::frequency $search_parameters 32 1.2 27]]
-    if {$fit_only} {
-        exit 0
-    }
     set search_file [file join $run_dir search.par]
     fit::write_parameters $search_file $search_parameters \
         "$origin\ncode terms only, for the search at 1.2 V and 27 C"

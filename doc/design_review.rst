@@ -444,3 +444,56 @@ are not built yet.
      - The CPU minutes and wall time of the clean-clone CI run of commit
        fd35eed, 171.0 CPU minutes and 29.4 minutes, with the table of
        where they went in the README.
+
+8 Second cut of the ring and bias
+=================================
+
+The review of the plan found the two cases below in the first cut's bias and
+ring. The second cut fixes both, and the figures come from the clean-clone
+CI run of commit a586ad0, with the core extracted from its layout. Design
+failures, 8.1, gives the measured split of the first cut's supply
+coefficient, and 8.2 to 8.7 the failures met while the second cut was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2
+     - The first cut's jitter estimate was 230 ps at slow against the
+       stretch row's 150 ps. With white noise near (kT/C)(1 + I_T R_L /
+       4 V_T) per output and a slope near I_T / C, a larger load resistor
+       alone could not pass about 190 ps, and the tail current had to
+       roughly double within the 32 uA aimed at for the supply current.
+     - Serious
+     - Each tail is three mirror units, about 7 uA at typical, twice the
+       first cut's, with a cascode from the bias block. The loads went to
+       64 kOhm and the pairs to a W/L of 10, so that the pair stays out of
+       its linear region at fast and 85 C (Design failures, 8.5), and the
+       capacitors were scaled to keep the frequency. The estimate is 127 ps
+       at slow, the supply current 29.1 uA at typical, and the tail and
+       cascode saturation margin at least 66.9 mV at 1.08 V.
+     - Rows jitter (stretch) and saturation_margin at every corner, and
+       supply_current at typical.
+   * - S3
+     - The K device's drain sat at pbias, one source-gate drop below the
+       rail, and the unit's at ngate, so the difference between the two
+       drains followed the rail and moved I_B through drain-induced barrier
+       lowering. With the tails, whose drains followed the rail through the
+       pair's common source, it gave a supply coefficient of 0.17 per volt
+       at typical and 0.20 at slow. Each path carried about half
+       (Design failures, 8.1).
+     - Serious
+     - A cascode holds the K device's drain about 0.15 V above ngate, its
+       gate set by a replica stack, and the ring's tails are cascoded with
+       their drains held near nbias. The fitted coefficient is 0.020 to
+       0.033 per volt at code 0 and 0.010 to 0.026 at code 62, the drift
+       over supply and temperature -0.43 to +0.76%, and vt_error -0.52 to
+       +0.68%.
+     - Rows supply_coefficient_code0 and supply_coefficient_code62 at
+       every corner, from the trim bench's fit, and the drift and vt_error
+       rows.
