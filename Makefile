@@ -54,8 +54,11 @@ cpu-table:
 # ----------------------------------------------------------------------------
 # Core layout, built into build/ and never committed
 # ----------------------------------------------------------------------------
+# The kit's PCell library writes a fixed file name in the temporary folder
+# as it loads, so each tree keeps its own, or two drawings at once collide.
 layout:
-	$(PYTHON) layout/bluro_core.py build/layout/bluro_core.gds
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON) layout/bluro_core.py build/layout/bluro_core.gds
 
 # Writes doc/bluro_core.png, the committed picture of the core
 layout-picture:

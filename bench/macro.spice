@@ -19,15 +19,15 @@
 * ----------------------------------------------------------------------------
 * Frequency run length
 * ----------------------------------------------------------------------------
-* Twelve periods: the ring starts near its running level and settles within
-* one, and the last ten are judged. The period estimate scales the extracted
+* Thirteen periods: clk's first edge comes late in the first period, the
+* ring settles within one more, ten are judged and one is spare. The period estimate scales the extracted
 * core's typical period with the code, the corner's rppd sheet and MIM
 * factors and the supply. It lies within 1.2% above the extracted core's
 * periods at codes 0 and 63 at the three corners (CI run of commit a586ad0).
 * A shorter run fails its amplitude check.
 .param rc_corner       = {rsh_rppd / 260 * cap_cpara}
 .param period_estimate = {325n * (1 + 0.67 * (rc_corner - 1)) * (1 + 0.008 * code) * (1 + 0.03 * (1.2 - vdd))}
-.param frequency_stop  = {12 * period_estimate}
+.param frequency_stop  = {13 * period_estimate}
 
 * ----------------------------------------------------------------------------
 * Macro

@@ -12,8 +12,8 @@ venable en_in  0 PWL(0 0 1u 0 2u {vdd})
 
 * Over the 40 mismatch samples of the CI run of commit a586ad0 the ring's
 * amplitude was within 1% of its final value by 3.91 us at code 0 and 4.28 us
-* at code 63. Each run ends twelve periods after 3.6 us, so the ten judged
-* periods begin after about 4.3 us at code 0 and 4.7 us at code 63.
+* at code 63. Each run ends thirteen periods after 3.6 us, so the ten judged
+* periods begin after about 4.7 us at code 0 and 5.3 us at code 63.
 .tran 1n {3.6u + frequency_stop} 0 4n
 
 .control

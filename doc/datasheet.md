@@ -123,11 +123,11 @@ Start and load are ignored while a trim runs, and a reset at any time returns th
 
 ## 7 Power-down
 
-With en low the bias, ring and buffer are off, and an NMOS holds the starved inverter's output low, so clk stays low and never floats. The power-down current is mostly gate tunnelling in the six output gate capacitors, which sit at vdd through the loads, and it is largest at the fast corner (section 5). After en rises, full-swing output arrives within the start-up time of section 5. The trim FSM runs on clk, so it is frozen with en low, and it keeps its code register while the rail stays up.
+With en low the bias, ring and buffer are off, and an NMOS holds the starved inverter's output low, so clk stays low and never floats. The power-down current is largest at the fast corner (section 5). An operating point of the schematic macro with en low at fast, 85 C and 1.32 V gives 0.44 uA, of which 211 nA is drain leakage in the three ring tails, 169 nA gate tunnelling in the six PMOS gate capacitors, which sit at vdd through the loads, and 39 nA leakage in the buffer's tail. After en rises, full-swing output arrives within the start-up time of section 5. The trim FSM runs on clk, so it is frozen with en low, and it keeps its code register while the rail stays up.
 
 ## 8 Layout
 
-The core (ring, loads, tail capacitors and trim arrays) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 176 by 231.5 um (40671 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, each pair is drawn as interdigitated halves, the three tail capacitors sit together, and the six trim arrays are identical, in one orientation, each beside its output. Sign-off of the drawn core shows zero DRC errors and an LVS match. The bias and buffer are not drawn yet and are simulated as schematics with estimated wire loads.
+The core (ring, loads, tail capacitors and trim arrays) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 202.2 by 224.1 um (45313 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, and each pair is drawn as interdigitated halves. Each stage's cascode sits directly over its own tail, with the short node between them in Metal1. The six output loads are identical columns in one orientation, each under its output, holding its fixed MIM, its trim array and its PMOS gate capacitor in an n-well of its own tied to that output. Sign-off of the drawn core shows zero DRC errors and an LVS match. The bias and buffer are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ![Drawn core](bluro_core.png)
 

@@ -175,10 +175,19 @@ The clk edges take about a nanosecond and fall between solver steps of up to 3 n
 In a 12 us run of the extracted core with the first loads of 8.4, at typical and code 0, the period grew from 309.2 to 311.3 ns with a time constant of about 1.5 us, and code 63 did not move. The plates of the off trim switches start from the operating point at 0 V, swing below vss with the output, and the off switch conducts on each negative swing until the plate has moved up. The ring now starts from outputs 0.23 and 0.33 V below the rail, near its running level, which cut the drift over 8 us from 0.7% to 0.4% (schematic macro at typical and code 0). A frequency run of 13 periods therefore reads up to about 0.3% above the settled frequency at low codes, in the trim bench and in the steps and range benches alike. The steps are hardly moved, since code 0 and code 1 drift together. With the first loads of 8.4 the step from code 0 to 1 on the extracted core at typical read 0.986% after 13 periods and 0.964% after 38.
 
 ### 8.8 CI over its CPU budget again
-The clean-clone CI run of commit a586ad0 met every row but took 215.6 CPU minutes and 37.5 minutes on 8 cores, over the budget of 180. A transient of the second cut costs about 30% more CPU per simulated microsecond than one of the first cut (3.2 against 2.5 s in the CI runs of commits a586ad0 and fd35eed). The last eight minutes of that run shared the machine with the crossings run. The cuts below keep every row and sample.
+The clean-clone CI run of commit a586ad0 met every row but took 215.6 CPU minutes and 37.5 minutes on 8 cores, over the budget of 180. A transient of the second cut costs about 30% more CPU per simulated microsecond than one of the first cut (3.2 against 2.5 s in the CI runs of commits a586ad0 and fd35eed). The last eight minutes of that run shared the machine with a crossings run.
 
+The first set of cuts, in the clean-clone CI run of commit 73ceb7c (163.9 CPU minutes, 24.7 minutes), left four errors:
+
+- One range sample at slow gave no frequency at code 59 from a twelve-period run. clk's first edge came 0.43 us into the run, so the ten judged periods held the ring's first period, whose swing was 3.7% larger.
+- One cold mismatch sample stopped at 2.85 us with a timestep too small, at a 4 ns maximum step.
+- The start-up runs, cut to 30 us, ended 29.0 us after their event, and the arrival rule needs 30 us after it.
+- The bit-5 fault's layout build failed, because it ran beside the other layout fault and the kit's PCell library writes a fixed file name in the temporary folder as it loads.
+
+The cuts that stand keep every row and sample:
+
+- The solver takes trtol 14 in place of 7. On the extracted core at typical a run of code 59 took 15.8 s of CPU against 19.9 s and its frequency moved by -0.002%, and code 4 moved by -0.007%. The cold sample that had stopped ran through with it.
 - The maximum step of the macro transients went from 3 to 4 ns. One run of codes 4 and 59 at typical took 40.6 s of CPU against 46.6 s, and the frequencies moved by -0.09% and -0.03%.
-- A frequency run lasts twelve estimated periods in place of thirteen. In the CI run every mismatch and steps run was within 1% of its final amplitude from its second whole period, so ten settled periods remain.
-- The cold mismatch runs end twelve periods after 3.6 us in place of thirteen after 4.5 us. Their slowest sample settled by 4.28 us.
-- The start-up runs last 30 us, the shortest that the arrival rule allows, in place of 34 us.
-- The bit-5 fault is caught by the drawn core's step bench, two runs a corner, in place of the eight-run fit bench, and model_step_31_32 is taken from the trim bench, so the fit bench is gone. The core bench runs sixteen periods of its code, because with the fault code 31 loads the ring like code 63 and a twelve-period run did not settle. With the fault it read -19.5% at typical.
+- The cold mismatch runs end thirteen periods after 3.6 us in place of 4.5 us. Their slowest sample was within 1% of its final swing by 4.28 us.
+- The start-up runs last 32 us in place of 34 us.
+- The bit-5 fault is caught by the drawn core's step bench, two runs a corner, in place of the eight-run fit bench, and model_step_31_32 is taken from the trim bench, so the fit bench is gone. The core bench runs sixteen periods of its code, because with the fault code 31 loads the ring like code 63 and a thirteen-period run did not settle. With the fault it read -19.5% at typical. `make layout` gives the PCell library a temporary folder inside the tree.
