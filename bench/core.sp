@@ -18,7 +18,7 @@ venable en_in  0 {vdd}
 
 * Sixteen periods of the code, so that an array whose code 31 loads the ring
 * like code 63 still settles for ten periods and gives its step.
-.tran 1n {frequency_stop * 16 / 13} 0 4n
+.tran 1n {frequency_stop * 16 / 13} 0 3n
 
 .control
 set codes  = ( 31 32 )

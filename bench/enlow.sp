@@ -29,7 +29,7 @@ adrive   [den] [en_in] level
 .model flop      d_dff(ic=0)
 .model level     dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
-.tran 1n 20u 0 4n
+.tran 1n 20u 0 3n
 
 .control
 set codes  = ( 0 )

@@ -15,7 +15,7 @@ vsupply supply 0 PWL(0 {rail0} 1u {rail0} 2u {vdd})
 vlogic  logic  0 PWL(0 {rail0} 1u {rail0} 2u {vdd})
 venable en_in  0 PWL(0 0 {en_start} 0 {en_start + en_rise} {vdd})
 
-.tran 1n 33u 0 4n
+.tran 1n 33u 0 3n
 
 .control
 set codes  = ( 0 63 )

@@ -13,7 +13,7 @@ venable en_in  0 {vdd}
 * the ring amplitude has settled.
 .ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
 
-.tran 1n {frequency_stop} 0 4n
+.tran 1n {frequency_stop} 0 3n
 
 .control
 set codes  = ( 0 1 31 32 62 63 )

@@ -126,7 +126,7 @@ vsupply supply 0 {vdd}
 vlogic  logic  0 {vdd}
 venable en_in  0 {vdd}
 .ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
-.tran 1n @LENGTH@ 0 4n
+.tran 1n @LENGTH@ 0 3n
 
 .control
 set codes  = ( @CODE@ )

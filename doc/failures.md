@@ -186,8 +186,8 @@ The first set of cuts, in the clean-clone CI run of commit 73ceb7c (163.9 CPU mi
 
 The cuts that stand keep every row and sample:
 
-- The solver takes trtol 14 in place of 7. On the extracted core at typical a run of code 59 took 15.8 s of CPU against 19.9 s and its frequency moved by -0.002%, and code 4 moved by -0.007%. The cold sample that had stopped ran through with it.
-- The maximum step of the macro transients went from 3 to 4 ns. One run of codes 4 and 59 at typical took 40.6 s of CPU against 46.6 s, and the frequencies moved by -0.09% and -0.03%.
+- The solver takes trtol 14 in place of 7. The cold sample that had stopped took 41.1 s of CPU against 54.3 s at a 3 ns step and ran through. At typical the step from code 0 to 1 read 0.8174% against 0.8176%.
+- The maximum step stays 3 ns. A 4 ns step saved 13% but moved that step to 0.881%, where a 1 ns step at reltol 1e-4 gives 0.780%, and the model's agreement at code 15 fell to -0.37% in the clean-clone CI run of commit 2e608a0.
 - The cold mismatch runs end thirteen periods after 3.6 us in place of 4.5 us. Their slowest sample was within 1% of its final swing by 4.28 us.
 - The start-up runs last 33 us in place of 34 us. The event of the en case comes 2.0 us into the run and the arrival rule needs 30 us after it, which 32 us runs missed by 5 ns in the clean-clone CI run of commit 2e608a0.
 - The bit-5 fault is caught by the drawn core's step bench, two runs a corner, in place of the eight-run fit bench, and model_step_31_32 is taken from the trim bench, so the fit bench is gone. The core bench runs sixteen periods of its code, because with the fault code 31 loads the ring like code 63 and a thirteen-period run did not settle. With the fault it read -19.5% at typical. `make layout` gives the PCell library a temporary folder inside the tree.
