@@ -14,6 +14,9 @@ venable en_in  0 PWL(0 0 1u 0 2u {vdd})
 * amplitude was within 1% of its final value by 3.91 us at code 0 and 4.28 us
 * at code 63. Each run ends thirteen periods after 3.6 us, so the ten judged
 * periods begin after about 4.7 us at code 0 and 5.3 us at code 63.
+* A cold start at trtol 14 stopped on a timestep too small near 2.84 us in
+* one or two of 40 samples, so these runs keep ngspice's default.
+.option trtol=7
 .tran 1n {3.6u + frequency_stop} 0 3n
 
 .control

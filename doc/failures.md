@@ -186,7 +186,7 @@ The first set of cuts, in the clean-clone CI run of commit 73ceb7c (163.9 CPU mi
 
 The cuts that stand keep every row and sample:
 
-- The solver takes trtol 14 in place of 7. The cold sample that had stopped took 41.1 s of CPU against 54.3 s at a 3 ns step and ran through. At typical the step from code 0 to 1 read 0.8174% against 0.8176%.
+- The solver takes trtol 14 in place of 7, except in the cold mismatch runs. At typical the step from code 0 to 1 read 0.8174% against 0.8176%, and a cold sample took 41.1 s of CPU against 54.3 s. In the clean-clone CI run of commit 85c1740, however, cold sample 1 stopped at 2.84 us on a timestep too small at trtol 14, and it ran through at trtol 7, so the cold runs keep 7.
 - The maximum step stays 3 ns. A 4 ns step saved 13% but moved that step to 0.881%, where a 1 ns step at reltol 1e-4 gives 0.780%, and the model's agreement at code 15 fell to -0.37% in the clean-clone CI run of commit 2e608a0.
 - The cold mismatch runs end thirteen periods after 3.6 us in place of 4.5 us. Their slowest sample was within 1% of its final swing by 4.28 us.
 - The start-up runs last 33 us in place of 34 us. The event of the en case comes 2.0 us into the run and the arrival rule needs 30 us after it, which 32 us runs missed by 5 ns in the clean-clone CI run of commit 2e608a0.
