@@ -450,7 +450,7 @@ are not built yet.
 
 The review of the plan found the two cases below in the first cut's bias and
 ring. The second cut fixes both, and the figures come from the clean-clone
-CI run of commit a586ad0, with the core extracted from its layout. Design
+CI run of commit 060a122, with the core extracted from its layout. Design
 failures, 8.1, gives the measured split of the first cut's supply
 coefficient, and 8.2 to 8.7 the failures met while the second cut was built.
 

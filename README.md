@@ -35,81 +35,83 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of commit fd35eed on 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`). Both configurations ended SIGNOFF PASS, the four planted faults were caught and the 201 own tests passed. In `signoff run signoff/bluro.toml` the core is extracted from its layout (capacitance only) and the bias, buffer and buffer input routes are schematics with estimated wire loads, which signoff labels "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run, and the later commits change only documents, the recorded parameter sets and one testbench task.
+The figures below come from the clean-clone CI run of commit 060a122 on 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`). Both configurations ended SIGNOFF PASS, the four planted faults were caught and the 208 own tests passed. In `signoff run signoff/bluro.toml` the core is extracted from its layout (capacitance only) and the bias, buffer and buffer input routes are schematics with estimated wire loads, which signoff labels "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. The later commits change only documents, the recorded parameter sets and the records of the longer make targets.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| osc_typ_code4 | at least 2.56 MHz | 3.091 MHz | typical |
-| osc_typ_code59 | at most 2.56 MHz | 2.060 MHz | typical |
-| osc_swing | at least 90% | 100.8% | slow |
-| step_0_1 | 0.3 to 1.0% | 0.879 to 0.980% | slow |
-| step_31_32 | 0.3 to 1.0% | 0.550 to 0.667% | fast |
-| step_62_63 | 0.3 to 1.0% | 0.544 to 0.589% | fast |
-| search_error (the FSM's search on the fitted model) | within 0.6% | -0.252 to +0.381% | slow, code 7 |
-| trimmed_error (transistors at the searched code) | within 1% | -0.303 to +0.575% | slow |
-| vt_error | within 5% | -2.40 to +2.78% | slow |
-| model_agreement (every run the fit did not use) | within 0.4% | -0.247 to +0.124% | slow |
-| range_code4, 40 samples | at least 2.56 MHz | 2.604 MHz | slow, sample 30 |
-| range_code59, 40 samples | at most 2.56 MHz | 2.510 MHz | fast, sample 23 |
+| osc_typ_code4 | at least 2.56 MHz | 3.008 MHz | typical |
+| osc_typ_code59 | at most 2.56 MHz | 2.114 MHz | typical |
+| osc_swing | at least 90% | 101.4% | fast |
+| step_0_1 | 0.3 to 1.0% | 0.716 to 0.836% | slow |
+| step_31_32 | 0.3 to 1.0% | 0.705 to 0.776% | slow |
+| step_62_63 | 0.3 to 1.0% | 0.495 to 0.542% | fast |
+| search_error (the FSM's search on the fitted model) | within 0.6% | -0.089 to +0.053% | |
+| trimmed_error (transistors at the searched code) | within 1% | -0.089 to +0.071% | |
+| vt_error | within 5% | -0.52 to +0.68% | |
+| model_agreement (every run the fit did not use) | within 0.4% | -0.114 to +0.088% | |
+| range_code4, 40 samples | at least 2.56 MHz | 2.607 MHz | slow, sample 36 |
+| range_code59, 40 samples | at most 2.56 MHz | 2.504 MHz | fast, sample 8 |
 | cold_oscillates, 40 samples | every sample | every sample | slow, 1.08 V, -20 C |
-| startup_supply | at most 10 us | 2.76 us | slow |
-| startup_enable | at most 10 us | 2.25 us | slow |
-| bias_start | at most 10 us | 1.99 us | slow |
-| duty | 45 to 55% | 49.7 to 50.8% | fast |
-| supply_current | at most 40 uA | 19.1 uA | typical |
+| startup_supply | at most 10 us | 2.68 us | slow |
+| startup_enable | at most 10 us | 2.11 us | slow |
+| bias_start | at most 10 us | 2.29 us | slow |
+| duty | 45 to 55% | 49.5 to 50.3% | |
+| supply_current | at most 40 uA | 29.1 uA | typical |
 | fsm_failures, 25 cases in Icarus | none | 0 | |
 | fsm_reset_unknowns | none | 0 | |
 | flow_violations | none | 0 | |
 | flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | |
 | flow_hold_slack | at least 0 ns | 0.116 ns | |
-| drift (stretch) | within 2% | -2.67 to +2.62%, missed | slow |
-| jitter (stretch, estimate from .noise) | at most 150 ps | 230 ps, missed | slow |
+| drift (stretch) | within 2% | -0.43 to +0.76% | fast |
+| jitter (stretch, estimate from .noise) | at most 150 ps | 127 ps | slow |
 
 The design's own rows, in the same run, are below.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| stage_gain | at least 2.5 | 3.13 | slow |
-| buffer_low and buffer_high, buffer DC output | 10% and 90% of vdd | 0.009 to 99.6% | fast |
-| buffer_pair_vds | at least 0.1 V | 0.129 V | slow |
+| stage_gain | at least 2.5 | 3.97 | fast |
+| buffer_low and buffer_high, buffer DC output | 10% and 90% of vdd | 0.007 to 99.7% | fast |
+| buffer_pair_vds | at least 0.1 V | 0.288 V | slow |
 | trim_leakage, G R_L of one trim array | at most 0.2% | 0.165% | fast |
-| bias_headroom | at least 0.1 V | 0.324 V | slow |
-| duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 46.2 to 52.9% | slow, 1.08 V, -20 C, sample 32 |
-| model_step_31_32, from the fit bench | 0.3 to 1.0% | 0.381 to 0.580% | fast |
+| bias_headroom | at least 0.1 V | 0.317 V | slow |
+| duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 48.2 to 51.3% | slow, 1.08 V, -20 C |
+| supply_coefficient_code0, kv fitted by the trim bench at 27 C | within 0.06 per volt | 0.0195 to 0.0327 per volt | fast |
+| supply_coefficient_code62 | within 0.06 per volt | 0.0103 to 0.0260 per volt | fast |
+| saturation_margin, ring tail and cascode V_DS - V_DSsat, code 63 | at least 50 mV at 1.08 V | 66.9 mV | fast, 1.08 V |
+| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.607 to 0.816% | |
 | enlow_clk | at most 10% of vdd | 0.0005% | fast |
-| enlow_current | at most 1 uA | 0.987 uA | fast |
+| enlow_current | at most 1 uA | 0.456 uA | fast |
 
-signoff/pending is empty. The stretch rows drift and jitter miss and gate nothing. The planted faults and the rows that caught them were the bias start-up injector on the wrong node (bias_start), the FSM keeping the farther code (fsm_failures), the bit-5 capacitor plate on vss in the schematic and the layout script (model_step_31_32, which read -22.1 to -23.6% at the three corners), and one load segment shorted in the layout script (LVS).
+signoff/pending is empty, and both stretch rows, drift and jitter, are met. The planted faults and the rows that caught them were the bias start-up injector on the wrong node (bias_start), the FSM keeping the farther code (fsm_failures), one load segment shorted in the layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the layout script (core_step_31_32 of the drawn core's configuration, which read -19.5% at typical in a development run).
 
-The drawn core is signed off by `signoff run signoff/bluro_core.toml` in the same run, last line SIGNOFF PASS: zero DRC errors, an LVS match, and the step from code 31 to 32 of the extracted core with the schematic bias and buffer around it at 0.551 to 0.644% over the three corners. Its area is 40671 um2 (176 by 231.5 um). The picture below is drawn by `make layout-picture`.
+The drawn core is signed off by `signoff run signoff/bluro_core.toml` in the same run, last line SIGNOFF PASS: zero DRC errors, an LVS match, and the step from code 31 to 32 of the extracted core with the schematic bias and buffer around it at 0.709 to 0.778% over the three corners. Its area is 45313 um2 (202.2 by 224.1 um). The picture below is drawn by `make layout-picture`.
 
 ![Drawn core](doc/bluro_core.png)
 
-Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches at the crossings of process, supply, temperature, passives and rppd width on the first cut's benches (8 us runs at reltol 1e-4), and every row was met there (runs/crossings.txt). The closest were step_0_1 at 0.965% at slow, -20 C and 1.32 V, and code 59 at 2.511 MHz at fast with the rppd 30 nm wider. The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% (runs/startup_reltol.txt, on the schematic). runs/linearity.txt gives the model's step at all 64 codes from the parameter sets that the trim bench fitted in the CI run above.
+Three records come from make targets outside CI, each named with its own run. `make crossings` was not run again on the second cut, so runs/crossings.txt still holds the first cut's record (8 us runs at reltol 1e-4), in which every row was met. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets that the trim bench fitted in the CI run above, and its largest step is 0.836% from code 0 to 1 at slow. The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% on the first cut's schematic (runs/startup_reltol.txt), and that record was not run again on the second cut.
 
 ### 3.1 Simulation time
 
-The CI run above took 29.4 minutes on 8 cores and 171.0 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes and, narrowly, the 30 minutes aimed at. The clean-clone CI run of commit 57bdd47, which carries these documents and the parameter sets recorded from that run, gave the same sign-off table to the last digit, all four faults caught and the 201 own tests passed, in 25.8 minutes and 138.5 CPU minutes. The two runs show how much the CPU time of the same work varies on this machine. The clean-clone CI run of commit 4f3e540, before the cuts, took 98.6 minutes and 562.8 CPU minutes, and also ended SIGNOFF PASS on both configurations. The table below shows where the time went in both runs. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. The earlier run shared the machine with development runs and, for its last 20 minutes, with the next CI run (load up to 17 on 8 cores), and its trim bench ran three ngspice runs in each of signoff's slots. Its CPU time per simulated microsecond is two to three times that of the later run, partly from that load and partly from the solver settings that the later run changed, so its figures show where the time went, not what the same benches cost on a quiet machine.
+The CI run above took 24.1 minutes on 8 cores and 153.4 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes. A crossings run and a schematic run shared the machine at the lowest priority through the whole run, and both were stopped unfinished after it. The clean-clone CI run of commit a586ad0, the second cut before its time cuts, took 37.5 minutes and 215.6 CPU minutes. Design failures, 8.8, gives the cuts and the CI runs between. The table below shows where the time went in the CI run above and in the clean-clone CI run of commit fd35eed, the first cut. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. A transient of the second cut costs about 30% more CPU per simulated microsecond than one of the first cut at the same settings, and trtol 14 takes back about a quarter of it.
 
-| Part | Transients, 4f3e540 | Simulated (us) | CPU minutes | Transients, fd35eed | Simulated (us) | CPU minutes |
+| Part | Transients, fd35eed | Simulated (us) | CPU minutes | Transients, 060a122 | Simulated (us) | CPU minutes |
 |---|---:|---:|---:|---:|---:|---:|
-| mc_range | 160 | 1280 | 153.8 | 160 | 856 | 43.9 |
-| mc_cold | 80 | 1280 | 71.7 | 80 | 868 | 34.3 |
-| mc_duty (now a figure of mc_cold) | 80 | 640 | 50.1 | 0 | 0 | 0.0 |
-| trim | 116 | 928 | 154.5 | 117 | 602 | 33.4 |
-| fit | 0 | 0 | 0.0 | 24 | 113 | 6.0 |
-| startup | 12 | 408 | 33.6 | 12 | 408 | 18.1 |
-| steps | 18 | 144 | 22.8 | 18 | 96 | 4.8 |
-| enlow | 6 | 120 | 5.5 | 6 | 120 | 4.8 |
-| osc, current, duty | 14 | 112 | 10.3 | 14 | 75 | 3.7 |
-| bias, gain, leak, buffer_dc, jitter | 12 | 332 | 2.9 | 12 | 332 | 2.5 |
-| fsm, flow | 0 | 0 | 5.0 | 0 | 0 | 7.3 |
-| core configuration (core bench, DRC, LVS) | 6 | 48 | 5.3 | 6 | 32 | 1.4 |
-| fault trim_bit5_plate | 55 | 440 | 46.3 | 42 | 220 | 9.9 |
-| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.6 | 6 | 249 | 0.9 |
-| Total | 565 | 5981 | 562.8 | 497 | 3970 | 171.0 |
+| mc_range | 160 | 856 | 43.9 | 160 | 852 | 44.6 |
+| mc_cold | 80 | 868 | 34.3 | 80 | 772 | 29.9 |
+| trim | 117 | 602 | 33.4 | 116 | 598 | 30.8 |
+| fit | 24 | 113 | 6.0 | 0 | 0 | 0.0 |
+| startup | 12 | 408 | 18.1 | 12 | 396 | 17.6 |
+| steps | 18 | 96 | 4.8 | 18 | 96 | 5.0 |
+| enlow | 6 | 120 | 4.8 | 6 | 120 | 5.8 |
+| osc, current, duty | 14 | 75 | 3.7 | 14 | 74 | 4.3 |
+| bias, gain, leak, buffer_dc, jitter, margin | 12 | 332 | 2.5 | 15 | 353 | 3.5 |
+| fsm, flow | 0 | 0 | 7.3 | 0 | 0 | 6.8 |
+| core configuration (core bench, DRC, LVS) | 6 | 32 | 1.4 | 6 | 39 | 2.0 |
+| fault trim_bit5_plate | 42 | 220 | 9.9 | 6 | 39 | 1.9 |
+| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.9 | 6 | 249 | 0.9 |
+| Total | 497 | 3970 | 171.0 | 439 | 3588 | 153.4 |
 
-The cuts keep every row and every sample. A frequency run lasts thirteen periods of its code, estimated from the code and the corner, in place of 8 us. The cold mismatch runs end thirteen periods after 4.5 us and also give duty_mismatch. The bit-5 fault is caught by the eight-run fit bench in place of the trim bench. The solver runs at reltol 1e-3 with a 3 ns maximum step, and the trim bench runs its points one at a time. Design failures, 7.1, gives each cut with the figures it moved. On 8 cores the 162 core-minutes of ngspice runs take about 20 minutes of the 29.4, and the trim bench's sequential runs, 11 to 12 minutes at each corner, run beside the others.
+Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which keep trtol 7, and the trim bench runs its points one at a time.
 
 ## 4 Use
 

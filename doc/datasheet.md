@@ -67,39 +67,41 @@ The process corners are those of the kit: typical (tt), slow (ss MOS with the sl
 
 ## 5 Electrical characteristics
 
-The table below gives each characteristic three ways where each exists. The schematic column comes from a development run of the whole macro with every block as a schematic (`signoff sim signoff/bluro.toml osc steps duty startup current enlow --schematic`, on the circuits of commit 0728a1b). The extracted column comes from the clean-clone CI run of commit fd35eed (`signoff run signoff/bluro.toml`), in which the core is extracted from its layout and the bias and buffer are schematics with estimated wire loads. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in that run, and its search and agreement rows come from the trim bench in the same run. The schematic column was simulated with 8 us runs at reltol 1e-4 and a 2 ns maximum step, and the extracted column with the shorter runs and the settings of the README's simulation time section, which move a frequency by up to 0.1%. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
+The table below gives each characteristic from transistors and from the model where each exists. The first cut's schematic column was not run again on the second cut. The transistor column comes from the clean-clone CI run of commit 060a122 (`signoff run signoff/bluro.toml`), in which the core is extracted from its layout and the bias and buffer are schematics with estimated wire loads. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in that run, and its search and agreement rows come from the trim bench in the same run. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
 
-| Characteristic | Conditions | Limit | Schematic | Extracted | Model |
-|---|---|---|---|---|---|
-| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 3.210 MHz | 3.091 MHz | 3.091 MHz (a fitted point) |
-| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.107 MHz | 2.060 MHz | 2.061 MHz |
-| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.901 to 0.971% | 0.879 to 0.980% | 0.879 to 0.980% |
-| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.670 to 0.766% | 0.550 to 0.667% | 0.381 to 0.580% |
-| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.615 to 0.649% | 0.544 to 0.589% | 0.578 to 0.630% |
-| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | | -0.252 to +0.381% |
-| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | | -0.303 to +0.575% | |
-| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | | -2.40 to +2.78% | |
-| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | | -2.67 to +2.62%, missed | |
-| Model against transistors, same code | every run the fit did not use | within 0.4% | | | -0.247 to +0.124% |
-| Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | | 2.604 MHz | |
-| Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | | 2.510 MHz | |
-| Oscillation, 40 mismatch samples, codes 0 and 63 | slow, 1.08 V, -20 C | every sample | | every sample | |
-| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.74 us | 2.76 us | |
-| Full swing after en | codes 0 and 63 | at most 10 us | 2.23 us | 2.25 us | |
-| Duty cycle | codes 0 and 63 | 45 to 55% | 49.8 to 50.9% | 49.7 to 50.8% | |
-| Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | | 46.2 to 52.9% | |
-| Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 19.2 uA | 19.1 uA | |
-| Supply current with en low | stopped on either clk edge | at most 1 uA (own limit) | 0.988 uA | 0.987 uA | |
-| clk level with en low | stopped on either clk edge | at most 10% of vdd (own limit) | 0.0005% | 0.0005% | |
-| Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | | 230 ps | |
+| Characteristic | Conditions | Limit | Transistors | Model |
+|---|---|---|---|---|
+| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 3.008 MHz | 3.008 MHz (a fitted point) |
+| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.114 MHz | 2.114 MHz |
+| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.716 to 0.836% | 0.716 to 0.836% |
+| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.705 to 0.776% | 0.607 to 0.816% |
+| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.495 to 0.542% | 0.498 to 0.570% |
+| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | -0.089 to +0.053% |
+| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | -0.089 to +0.071% | |
+| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.52 to +0.68% | |
+| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.43 to +0.76% | |
+| Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.010 to 0.033 per volt | |
+| Model against transistors, same code | every run the fit did not use | within 0.4% | | -0.114 to +0.088% |
+| Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | 2.607 MHz | |
+| Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | 2.504 MHz | |
+| Oscillation, 40 mismatch samples, codes 0 and 63 | slow, 1.08 V, -20 C | every sample | every sample | |
+| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.68 us | |
+| Full swing after en | codes 0 and 63 | at most 10 us | 2.11 us | |
+| Duty cycle | codes 0 and 63 | 45 to 55% | 49.5 to 50.3% | |
+| Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | 48.2 to 51.3% | |
+| Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 29.1 uA | |
+| Supply current with en low | stopped on either clk edge | at most 1 uA (own limit) | 0.456 uA | |
+| clk level with en low | stopped on either clk edge | at most 10% of vdd (own limit) | 0.0005% | |
+| Tail and cascode saturation margin | code 63, 1.08 V | at least 50 mV (own limit) | 66.9 mV (schematic ring, margin bench) | |
+| Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | 127 ps | |
 
-The trimmed code was 27 at tt, 7 at slow and 54 at fast. At slow, codes 7 and 8 lie almost equally far from 2.56 MHz in the model (+0.381% and -0.411%), and the model runs 0.19% slow at code 7, so the transistors at code 7 read +0.575%. The power-down current is mostly gate tunnelling in the six output gate capacitors and is largest at fast, 85 C and 1.32 V (0.09 uA at tt). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It misses the stretch row, as does the drift.
+The trimmed code was 27 at tt, 8 at slow and 53 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.033 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one, and a run of 13 periods reads up to 0.3% above the settled frequency at low codes while the off trim plates settle (Design failures, 8.7).
 
 The plot below gives the model's frequency against code at 1.2 V and 27 C at the three corners (`make plots`, from runs/linearity.txt).
 
 ![Frequency against code](frequency_code.png)
 
-The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit fd35eed.
+The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit 060a122.
 
 ![Trimmed frequency](trimmed_frequency.png)
 
@@ -131,7 +133,7 @@ The core (ring, loads, tail capacitors and trim arrays) is drawn by one script f
 
 ![Drawn core](bluro_core.png)
 
-The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit fd35eed. A development run of `make flow` on the same logic placed 644 cells.
+The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit 060a122. A development run of `make flow` on the same logic placed 644 cells.
 
 ## 9 Integration views
 
