@@ -88,7 +88,7 @@ The drawn core is signed off by `signoff run signoff/bluro_core.toml` in the sam
 
 ![Drawn core](doc/bluro_core.png)
 
-Three records come from make targets outside CI, each named with its own run. `make crossings` was not run again on the second cut, so runs/crossings.txt still holds the first cut's record (8 us runs at reltol 1e-4), in which every row was met. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets that the trim bench fitted in the CI run above, and its largest step is 0.836% from code 0 to 1 at slow. The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% on the first cut's schematic (runs/startup_reltol.txt), and that record was not run again on the second cut.
+Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches, the saturation margin among them, at the crossings of process, supply, temperature, passives and rppd width on commit 351e9d7 (runs/crossings.txt), and every row was met there. The closest were step_31_32 at 0.864% with ff transistors and slow passives, the saturation margin at 65.4 mV with ss transistors and fast passives at 1.08 V, and code 4 at 2.603 MHz at slow with the rppd 24 nm narrower. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets that the trim bench fitted in the CI run above, and its largest step is 0.836% from code 0 to 1 at slow. The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% on the first cut's schematic (runs/startup_reltol.txt), and that record was not run again on the second cut.
 
 ### 3.1 Simulation time
 
