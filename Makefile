@@ -56,13 +56,14 @@ cpu-table:
 # ----------------------------------------------------------------------------
 # The kit's PCell library writes a fixed file name in the temporary folder
 # as it loads, so each tree keeps its own, or two drawings at once collide.
+DRAW    = mkdir -p build/layout/tmp && TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON) layout/bluro_core.py build/layout/bluro_core.gds
+
 layout:
-	mkdir -p build/layout/tmp
-	TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON) layout/bluro_core.py build/layout/bluro_core.gds
+	$(DRAW)
 
 # Writes doc/bluro_core.png, the committed picture of the core
 layout-picture:
-	$(PYTHON) layout/bluro_core.py build/layout/bluro_core.gds --png doc/bluro_core.png
+	$(DRAW) --png doc/bluro_core.png
 
 # ----------------------------------------------------------------------------
 # Longer runs, recorded under runs/
