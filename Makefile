@@ -4,7 +4,7 @@
 
 SIGNOFF := signoff
 CONFIG  := signoff/bluro.toml
-CORE    := signoff/bluro_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 PYTHON  ?= $(PYTHON_EXE)
 
 .PHONY: run test signoff own-tests pending results layout layout-picture startup-reltol crossings linearity fsm flow plots clean
@@ -16,19 +16,17 @@ run: layout
 	$(SIGNOFF) sim $(CONFIG) current --corner tt
 
 # ----------------------------------------------------------------------------
-# CI: the whole sign-off, the pending list, then the own tests
+# CI: every configuration's sign-off, the pending list, then the own tests
 # ----------------------------------------------------------------------------
 test: layout
 	@status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CORE) || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
 
 signoff: layout
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 own-tests:
 	tclsh tests/all.tcl

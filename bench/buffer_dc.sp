@@ -24,7 +24,7 @@ rp     srcp   inp    40k
 rn     srcn   inn    40k
 
 * buffer and clk load
-xdut   vdd    0      en     nbias  inp    inn    clk    bluro_buffer
+xdut   vdd    0      en     nbias  inp    inn    clk    enb    bluro_buffer
 xload  out    clk    vdd    0      sg13g2_buf_4
 xwire  clk    0      cparasitic c=100f
 

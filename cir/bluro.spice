@@ -10,11 +10,11 @@
 * bias and ring seed
 xbias   vdd vss en nbias ncas seed                    bluro_bias
 
-* ring with its loads and trim arrays
-xcore   vdd vss nbias ncas seed t0 t1 t2 t3 t4 t5 outp outn bluro_core
+* ring with its loads, trim arrays and rail header, which enb opens
+xcore   vdd vss enb nbias ncas seed t0 t1 t2 t3 t4 t5 outp outn bluro_core
 
 * differential to CMOS
-xbuffer vdd vss en nbias outp outn clk                 bluro_buffer
+xbuffer vdd vss en nbias outp outn clk enb             bluro_buffer
 
 * buffer input route, outside the drawn core
 xroute_p outp vss cparasitic c=10f

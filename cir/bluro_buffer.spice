@@ -2,7 +2,7 @@
 * bluro_buffer.spice  ring output to CMOS clock buffer
 * ============================================================================
 
-.subckt bluro_buffer vdd vss en nbias inp inn clk
+.subckt bluro_buffer vdd vss en nbias inp inn clk enb
 
 * ----------------------------------------------------------------------------
 * Comparator
@@ -44,8 +44,8 @@ xp2      clk     clkb    vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u      ; twice 
 * ----------------------------------------------------------------------------
 
 * en inversion
-xnen     enb     en      vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u      ; minimum inverter, static load only
-xpen     enb     en      vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u      ; minimum inverter, static load only
+xnen     enb     en      vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u      ; also drives the core's rail header, about 70 fF, in a few ns
+xpen     enb     en      vdd   vdd   sg13_lv_pmos  w=0.3u  l=0.13u      ; as xnen
 
 * power-down holds
 * With en low nbias is at vss and the sink is off, so starve would float.

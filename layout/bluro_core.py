@@ -12,7 +12,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # ----------------------------------------------------------------------------
-# Device sizes, um (cir/bluro_ring.spice, bluro_load.spice, bluro_trim.spice)
+# Device sizes, um (cir/bluro_core.spice, bluro_ring.spice, bluro_load.spice, bluro_trim.spice)
 # ----------------------------------------------------------------------------
 LOAD_W,   LOAD_L   = 2.0, 247.4
 SEGMENTS           = 4                 # straight rppd pieces in series per half
@@ -27,6 +27,9 @@ FIXED_CAP          = 26.7
 TRIM_CAPS          = [(3.085, 3.085), (4.370, 4.370), (6.195, 6.200),
                       (8.785, 8.785), (12.445, 12.450), (17.895, 17.890)]
 SWITCH_W, SWITCH_L = 0.2, 0.13
+HEADER_W, HEADER_L = 24.0, 0.3         # PMOS, 0.3 um for an eighth of the minimum length's leakage
+HEADER_FINGERS     = 4
+DRAIN_W,  DRAIN_L  = 0.5, 0.13
 
 # ----------------------------------------------------------------------------
 # Floorplan, um
@@ -36,7 +39,8 @@ SWITCH_W, SWITCH_L = 0.2, 0.13
 # its trim capacitors from CAP_LEFT and its gate capacitor's well from GATE_X,
 # with 2.2 to the next column. The resistor row, 12 halves and two dummies, is
 # centred over them. The wider of the columns and the bottom row sets the
-# core's width.
+# core's width. The load-rail header and its pull-down sit right of the
+# resistor row, in the width that the bottom row leaves.
 ROW_Y        = 0.0                     # active bottom of pairs and tails
 ROW_GAP      = 0.6                     # between device outlines in the bottom row
 LOAD_Y       = 48.0                    # bottom of the load columns
@@ -48,6 +52,7 @@ LOAD_PITCH   = round(max(2.0 + FIXED_CAP, CAP_LEFT + max(w for w, _ in TRIM_CAPS
 DROP_CLEAR   = 1.5                     # between Metal3 drops and rises: 0.7 via pads, Metal3 space 0.21
 RES_PITCH    = 3.4
 RES_X        = (6 * LOAD_PITCH - RES_PITCH * (12 * SEGMENTS + 1) - LOAD_W) / 2
+HEADER_X     = RES_X + RES_PITCH * (12 * SEGMENTS + 1) + LOAD_W + 3.0   # header's tap, clear of the right dummy's strap
 FINGER_PITCH = 2.4
 COLUMNS      = ['o1p', 'o2p', 'outp', 'outn', 'o2n', 'o1n']
 OUTPUT       = {'p1': 'o1p', 'n1': 'o1n', 'p2': 'o2p', 'n2': 'o2n', 'p3': 'outp', 'n3': 'outn'}
@@ -132,21 +137,24 @@ def footprint(kind, params):
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
-NCAS_Y  = ROW_Y - 6.6                  # Metal2 under the transistor row
-SEED_Y  = ROW_Y - 5.6
-NBIAS_Y = ROW_Y - 4.6
-VSS_Y   = ROW_Y - 3.6
-STRAP_Y = [ROW_Y + PAIR_W / 2 + 0.8 + step for step in range(3)]   # Metal2 over the pairs: tails, B drains, A drains
-FOOT_Y  = ROW_Y + TAIL_W / FINGERS + 1.2   # Metal1 between each tail and its cascode
-CAS_Y   = FOOT_Y + 1.2                 # active bottom of the cascodes
-TAIL_Y  = [ROW_Y + 23.5, ROW_Y + 24.5, ROW_Y + 25.5]
-OUT_Y   = {name: ROW_Y + 27.0 + 2 * index for index, name in enumerate(COLUMNS)}
-BOTTOM  = LOAD_Y - 8.0                 # Metal1 vss under the loads
-T_Y     = [LOAD_Y - 1.5 - bit for bit in range(6)]
-ENTRY_Y = LOAD_Y + 1.0 + sum(length + CAP_GAP for _, length in TRIM_CAPS) + FIXED_CAP + 3.0
-MID_Y   = {load: ENTRY_Y + 3.0 + index for index, load in enumerate(OUTPUT)}
-VDD_Y   = ENTRY_Y + 9.5
-RES_Y   = ENTRY_Y + 12.5
+NCAS_Y   = ROW_Y - 6.6                  # Metal2 under the transistor row
+SEED_Y   = ROW_Y - 5.6
+NBIAS_Y  = ROW_Y - 4.6
+VSS_Y    = ROW_Y - 3.6
+STRAP_Y  = [ROW_Y + PAIR_W / 2 + 0.8 + step for step in range(3)]   # Metal2 over the pairs: tails, B drains, A drains
+FOOT_Y   = ROW_Y + TAIL_W / FINGERS + 1.2   # Metal1 between each tail and its cascode
+CAS_Y    = FOOT_Y + 1.2                 # active bottom of the cascodes
+TAIL_Y   = [ROW_Y + 23.5, ROW_Y + 24.5, ROW_Y + 25.5]
+OUT_Y    = {name: ROW_Y + 27.0 + 2 * index for index, name in enumerate(COLUMNS)}
+BOTTOM   = LOAD_Y - 8.0                 # Metal1 vss under the loads
+T_Y      = [LOAD_Y - 1.5 - bit for bit in range(6)]
+ENTRY_Y  = LOAD_Y + 1.0 + sum(length + CAP_GAP for _, length in TRIM_CAPS) + FIXED_CAP + 3.0
+MID_Y    = {load: ENTRY_Y + 3.0 + index for index, load in enumerate(OUTPUT)}
+RAIL_Y   = ENTRY_Y + 9.5                # Metal2 load rail under the resistor row
+RES_Y    = ENTRY_Y + 12.5
+HEADER_Y = RAIL_Y + 1.8                 # active bottom of the header
+PD_Y     = HEADER_Y - 0.35              # Metal2 under the header
+VDD_Y    = HEADER_Y + HEADER_W / HEADER_FINGERS + 0.8
 
 taps = {name: [] for name in COLUMNS}
 
@@ -216,8 +224,8 @@ LEFT, RIGHT = -3.0, max(len(COLUMNS) * LOAD_PITCH, edge) + 1.0
 ORDER = ['p1', 'n1', 'p2', 'n2', 'p3', 'n3', 'n3', 'p3', 'n2', 'p2', 'n1', 'p1']
 segments = [Device('rppd', {'w': um(LOAD_W), 'l': um(LOAD_L / SEGMENTS)}, RES_X + RES_PITCH * index, RES_Y)
             for index in range(SEGMENTS * len(ORDER) + 2)]
-hwire('Metal2', RES_X, segments[-1].box.right, VDD_Y, 1.0)
-label('Metal2', 'vdd', RES_X, VDD_Y)
+hwire('Metal2', RES_X, segments[-1].box.right, RAIL_Y, 1.0)
+label('Metal2', 'rail', RES_X, RAIL_Y)
 
 
 def head(segment, end):
@@ -251,23 +259,72 @@ for position, load in enumerate(ORDER):
         mid, far = pieces[0], pieces[-1]
         entry_x[OUTPUT[load]] = terminal(far, ENTRY_Y)
 
-    # vdd half, mid towards the row centre
+    # rail half, mid towards the row centre
     else:
         mid, far = (pieces[-1], pieces[0]) if position < half else (pieces[0], pieces[-1])
-        via('Metal2', 'Metal3', terminal(far, VDD_Y), VDD_Y)
+        via('Metal2', 'Metal3', terminal(far, RAIL_Y), RAIL_Y)
     mid_x[load].append(terminal(mid, MID_Y[load]))
     via('Metal2', 'Metal3', mid_x[load][-1], MID_Y[load])
 for load, (a, b) in mid_x.items():
     hwire('Metal2', a, b, MID_Y[load])
 
-# dummies shorted to vdd along their outer side
+# dummies shorted to the rail along their outer side
 for dummy, side in ((segments[0], -1), (segments[-1], 1)):
     low, high = head(dummy, 'bottom'), head(dummy, 'top')
     x = low.left - 1.0 if side < 0 else low.right + 1.0
     box('Metal1', x, low.bottom, low.right if side < 0 else low.left, low.top)
     box('Metal1', x, high.bottom, high.right if side < 0 else high.left, high.top)
     box('Metal1', x - 0.3, low.bottom, x + 0.3, high.top)
-    via('Metal2', 'Metal3', terminal(dummy, VDD_Y), VDD_Y)
+    via('Metal2', 'Metal3', terminal(dummy, RAIL_Y), RAIL_Y)
+
+# ----------------------------------------------------------------------------
+# Load-rail header and its pull-down, right of the resistor row
+# ----------------------------------------------------------------------------
+# The header's gates join in poly below the fingers, since a contact on a
+# 0.3 um gate would come within Metal1 space of the drains dropping past it.
+header = Device('pmos', {'w': um(HEADER_W), 'l': um(HEADER_L), 'ng': str(HEADER_FINGERS)}, HEADER_X + 1.85, HEADER_Y)
+Device('ntap1', {'w': '1u', 'l': '1u'}, HEADER_X, HEADER_Y + 2.5)
+box('NWell', HEADER_X - 0.24, header.box.bottom, header.box.right, header.box.top)
+
+# sources and tap up to vdd
+for pin in header.pins[0::2]:
+    box('Metal1', pin.left, pin.top, pin.right, VDD_Y)
+    via('Metal1', 'Metal2', pin.center().x, VDD_Y, 1, 1)
+box('Metal1', HEADER_X + 0.08, HEADER_Y + 3.0, HEADER_X + 0.92, VDD_Y)
+via('Metal1', 'Metal2', HEADER_X + 0.5, VDD_Y, 1, 1)
+hwire('Metal2', HEADER_X + 0.5, RIGHT, VDD_Y)
+label('Metal2', 'vdd', RIGHT, VDD_Y)
+
+# drains down to the rail
+for pin in header.pins[1::2]:
+    box('Metal1', pin.left, RAIL_Y, pin.right, pin.bottom)
+    via('Metal1', 'Metal2', pin.center().x, RAIL_Y, 1, 1)
+
+# gates to pd
+x_gate = header.pins[-1].right + 0.5
+box('GatPoly', header.gates[0].left, PD_Y - 0.15, x_gate + 0.15, header.gates[0].bottom)
+via('GatPoly', 'Metal1', x_gate, PD_Y, 1, 1)
+box('Metal1', x_gate - 0.15, PD_Y - 0.18, x_gate + 0.15, PD_Y + 0.18)
+via('Metal1', 'Metal2', x_gate, PD_Y, 1, 1)
+hwire('Metal2', x_gate, RIGHT, PD_Y, 0.3)
+label('Metal2', 'pd', RIGHT, PD_Y)
+
+# pull-down, drain on the rail, gate on pd
+pull_down = Device('nmos', {'w': um(DRAIN_W), 'l': um(DRAIN_L), 'ng': '1'}, header.box.right + 1.0, RAIL_Y + 0.35)
+drain, source = pull_down.pins
+box('Metal1', drain.left, RAIL_Y, drain.right, drain.bottom)
+via('Metal1', 'Metal2', drain.center().x, RAIL_Y, 1, 1)
+hwire('Metal2', segments[-1].box.right, drain.center().x, RAIL_Y, 1.0)
+x_pd = gate_contact(pull_down.gates[0], PD_Y)
+via('Metal1', 'Metal2', x_pd, PD_Y, 1, 1)
+
+# source and its tap down the right side to the loads' vss line
+x_vss = source.right + 1.5
+box('Metal1', source.left, source.bottom, x_vss, source.top)
+ptap(x_vss, source.center().y)
+via('Metal1', 'Metal3', x_vss, source.center().y)
+vwire('Metal3', x_vss, BOTTOM, source.center().y)
+via('Metal1', 'Metal3', x_vss, BOTTOM)
 
 # ----------------------------------------------------------------------------
 # Output loads, one identical column each
