@@ -67,41 +67,41 @@ The process corners are those of the kit: typical (tt), slow (ss MOS with the sl
 
 ## 5 Electrical characteristics
 
-The table below gives each characteristic from transistors and from the model where each exists. The first cut's schematic column was not run again on the second cut. The transistor column comes from the clean-clone CI run of commit 060a122 (`signoff run signoff/bluro.toml`), in which the core is extracted from its layout and the bias and buffer are schematics with estimated wire loads. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in that run, and its search and agreement rows come from the trim bench in the same run. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
+The table below gives each characteristic from transistors and from the model where each exists. The first cut's schematic column was not run again on the second cut. The transistor column comes from the clean-clone CI run of commit 776ef3a (`signoff run signoff/bluro.toml`), in which the core is extracted from its layout and the bias and buffer are schematics with estimated wire loads. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in that run, and its search and agreement rows come from the trim bench in the same run. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
 
 | Characteristic | Conditions | Limit | Transistors | Model |
 |---|---|---|---|---|
 | Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 3.008 MHz | 3.008 MHz (a fitted point) |
 | Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.114 MHz | 2.114 MHz |
-| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.716 to 0.836% | 0.716 to 0.836% |
-| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.705 to 0.776% | 0.607 to 0.816% |
-| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.495 to 0.542% | 0.498 to 0.570% |
-| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | -0.089 to +0.053% |
-| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | -0.089 to +0.071% | |
-| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.52 to +0.68% | |
-| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.43 to +0.76% | |
-| Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.010 to 0.033 per volt | |
-| Model against transistors, same code | every run the fit did not use | within 0.4% | | -0.114 to +0.088% |
-| Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | 2.607 MHz | |
+| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.707 to 0.838% | 0.707 to 0.838% |
+| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.704 to 0.776% | 0.620 to 0.814% |
+| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.495 to 0.542% | 0.492 to 0.571% |
+| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | -0.091 to +0.048% |
+| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | -0.093 to +0.066% | |
+| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.50 to +0.67% | |
+| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.41 to +0.76% | |
+| Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.010 to 0.032 per volt | |
+| Model against transistors, same code | every run the fit did not use | within 0.4% | | -0.114 to +0.098% |
+| Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | 2.608 MHz | |
 | Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | 2.504 MHz | |
 | Oscillation, 40 mismatch samples, codes 0 and 63 | slow, 1.08 V, -20 C | every sample | every sample | |
-| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.68 us | |
-| Full swing after en | codes 0 and 63 | at most 10 us | 2.11 us | |
-| Duty cycle | codes 0 and 63 | 45 to 55% | 49.5 to 50.3% | |
-| Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | 48.2 to 51.3% | |
+| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.11 us | |
+| Full swing after en | codes 0 and 63 | at most 10 us | 1.44 us | |
+| Duty cycle | codes 0 and 63 | 45 to 55% | 49.6 to 50.4% | |
+| Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | 48.1 to 51.8% | |
 | Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 29.1 uA | |
-| Supply current with en low | stopped on either clk edge | at most 1 uA (own limit) | 0.456 uA | |
+| Supply current with en low | stopped on either clk edge | at most 100 nA (own limit) | 42.3 nA | |
 | clk level with en low | stopped on either clk edge | at most 10% of vdd (own limit) | 0.0005% | |
 | Tail and cascode saturation margin | code 63, 1.08 V | at least 50 mV (own limit) | 66.9 mV (schematic ring, margin bench) | |
 | Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | 127 ps | |
 
-The trimmed code was 27 at tt, 8 at slow and 53 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.033 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one, and a run of 13 periods reads up to 0.3% above the settled frequency at low codes while the off trim plates settle (Design failures, 8.7).
+The trimmed code was 27 at tt, 8 at slow and 53 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.032 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one, and a run of 13 periods reads up to 0.3% above the settled frequency at low codes while the off trim plates settle (Design failures, 8.7).
 
 The plot below gives the model's frequency against code at 1.2 V and 27 C at the three corners (`make plots`, from runs/linearity.txt).
 
 ![Frequency against code](frequency_code.png)
 
-The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit 060a122.
+The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit 776ef3a.
 
 ![Trimmed frequency](trimmed_frequency.png)
 
@@ -125,15 +125,17 @@ Start and load are ignored while a trim runs, and a reset at any time returns th
 
 ## 7 Power-down
 
-With en low the bias, ring and buffer are off, and an NMOS holds the starved inverter's output low, so clk stays low and never floats. The power-down current is largest at the fast corner (section 5). An operating point of the schematic macro with en low at fast, 85 C and 1.32 V gives 0.44 uA, of which 211 nA is drain leakage in the three ring tails, 169 nA gate tunnelling in the six PMOS gate capacitors, which sit at vdd through the loads, and 39 nA leakage in the buffer's tail. After en rises, full-swing output arrives within the start-up time of section 5. The trim FSM runs on clk, so it is frozen with en low, and it keeps its code register while the rail stays up.
+With en low the bias, ring and buffer are off, and an NMOS holds the starved inverter's output low, so clk stays low and never floats. The buffer's en inverter also opens a PMOS header, 24u/0.3u in four fingers, between vdd and the ring's load rail, and a small NMOS pulls the rail to vss, so the outputs, their gate capacitors and the tails' drains fall and stop leaking. The power-down current is largest at the fast corner, 42.3 nA in the CI run of section 5, and 1.8 nA at typical in a development run of the same bench. The header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical while the ring runs, which only lowers the outputs' common level, and it leaks 9.9 nA when off at fast, 85 C and 1.32 V (Design failures, 9.1).
+
+clk falls as soon as en falls, so a high phase in progress is cut short, and the first high phase after en rises can be short as well. A stop at the end of a whole high phase, a release in a whole phase and a standby state with the bias running are not built yet. After en rises, full-swing output arrives within the start-up time of section 5. The trim FSM runs on clk, so it is frozen with en low, and it keeps its code register while the rail stays up.
 
 ## 8 Layout
 
-The core (ring, loads, tail capacitors and trim arrays) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 202.2 by 224.1 um (45313 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, and each pair is drawn as interdigitated halves. Each stage's cascode sits directly over its own tail, with the short node between them in Metal1. The six output loads are identical columns in one orientation, each under its output, holding its fixed MIM, its trim array and its PMOS gate capacitor in an n-well of its own tied to that output. Sign-off of the drawn core shows zero DRC errors and an LVS match. The bias and buffer are not drawn yet and are simulated as schematics with estimated wire loads.
+The core (ring, loads, tail capacitors, trim arrays and the load-rail header) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 202.2 by 224.1 um (45313 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, and each pair is drawn as interdigitated halves. Each stage's cascode sits directly over its own tail, with the short node between them in Metal1. The six output loads are identical columns in one orientation, each under its output, holding its fixed MIM, its trim array and its PMOS gate capacitor in an n-well of its own tied to that output. Sign-off of the drawn core shows zero DRC errors and an LVS match. The bias and buffer are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ![Drawn core](bluro_core.png)
 
-The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit 060a122. A development run of `make flow` on the same logic placed 644 cells.
+The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit 776ef3a. A development run of `make flow` on the same logic placed 644 cells.
 
 ## 9 Integration views
 
