@@ -203,4 +203,6 @@ A first stop latch in the buffer (a pass-gate latch open while the ring's phase 
 - A gate between the bias's seed latch and the ring's sink (the or of the start-up seed and the wake pulse) stopped one run in two as the seed latch flipped. With the old inverter there and the wake pulse on its own sink on the third stage's output, that failure went away.
 - A latch held by weak inverters and set and cleared by NMOS stacks failed in most runs until the clear stack put the stop request next to the latch node. With the ring's phase there, every edge shared the latch node's charge with the stack's inner node. With the request there, 16 of 16 runs passed in one set, but a set shifted by 3.3 ns lost 3 of 16, after the wake and in plain running, and one shifted by 1.7 ns at trtol 7 lost 4.
 
+Two later trials on that circuit still lost runs. With the delay and time-out capacitors read by inverters, 3 of 16 runs stopped, two of them after the wake, where the slow ramp on the delay capacitor held its inverter and the gates behind it (the pulse, ready and the latch's set) in their linear region together. Schmitt triggers in place of those inverters moved the failures to other events: 4 of 32 runs stopped, after en, at the seed's release, at a stop and after a wake. The circuit that was tried stands in the notes above and is not in cir/.
+
 The standby state, the stop latch and the whole-phase row therefore stand in signoff/pending. The power-down header of 9.1, which adds no gate, ran all 16 runs of a sequence with en falling and rising again.
