@@ -12,7 +12,7 @@
 * capacitors and the tail drains fall and stop leaking. A 0.3 um PMOS leaks
 * an eighth of a minimum-length one at fast and 85 C for twice its on
 * resistance.
-xheader   rail pd vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4    ; 195 Ohm at slow and -20 C, 4 mV at the ring's 21 uA; 13 nA off at fast and 85 C
+xheader   rail pd vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4    ; 195 Ohm at slow and -20 C, 3.4 mV there at the ring's current, 9.9 nA off at fast and 85 C
 xdrain    rail pd vss vss sg13_lv_nmos w=0.5u l=0.13u       ; holds the rail at vss against the header's leakage
 
 * the buffer takes the third stage's outputs

@@ -125,7 +125,7 @@ Start and load are ignored while a trim runs, and a reset at any time returns th
 
 ## 7 Power-down
 
-With en low the bias, ring and buffer are off, and an NMOS holds the starved inverter's output low, so clk stays low and never floats. The buffer's en inverter also opens a PMOS header, 24u/0.3u in four fingers, between vdd and the ring's load rail, and a small NMOS pulls the rail to vss, so the outputs, their gate capacitors and the tails' drains fall and stop leaking. The power-down current is largest at the fast corner, 42.3 nA in the CI run of section 5, and 1.8 nA at typical in a development run of the same bench. The header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical while the ring runs, which only lowers the outputs' common level, and it leaks 9.9 nA when off at fast, 85 C and 1.32 V (Design failures, 9.1).
+With en low the bias, ring and buffer are off, and an NMOS holds the starved inverter's output low, so clk stays low and never floats. The buffer's en inverter also opens a PMOS header, 24u/0.3u in four fingers, between vdd and the ring's load rail, and a small NMOS pulls the rail to vss, so the outputs, their gate capacitors and the tails' drains fall and stop leaking. The power-down current is largest at the fast corner, 42.3 nA in the CI run of section 5, and 1.8 nA at typical in the same run. In development runs of the schematic macro the header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical while the ring runs, which only lowers the outputs' common level, and it leaks 9.9 nA when off at fast, 85 C and 1.32 V (Design failures, 9.1).
 
 clk falls as soon as en falls, so a high phase in progress is cut short, and the first high phase after en rises can be short as well. A stop at the end of a whole high phase, a release in a whole phase and a standby state with the bias running are not built yet. After en rises, full-swing output arrives within the start-up time of section 5. The trim FSM runs on clk, so it is frozen with en low, and it keeps its code register while the rail stays up.
 

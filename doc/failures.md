@@ -195,7 +195,7 @@ The cuts that stand keep every row and sample:
 ## 9 Standby and power-down
 
 ### 9.1 Power-down current held up by the ring's loads
-With en low the six outputs sat at vdd through their loads, so the PMOS gate capacitors tunnelled and the tails' drains leaked, and the power-down current read 0.456 uA at fast, 85 C and 1.32 V (clean-clone CI run of commit 060a122). Fix: a PMOS header, 24u/0.3u in four fingers, feeds the loads from vdd, and with en low the buffer's en inverter opens it while a small NMOS pulls the rail to vss, so the outputs and the tail drains fall within a few R_L C_L. A 0.3 um header leaks about an eighth of a minimum-length one at fast and 85 C for 1.4 times its on resistance. The power-down current then read 42.3 nA at fast and 1.8 nA at typical (enlow bench, extracted core). The header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical, averaged over a running macro at code 0, and leaks 9.9 nA when off at fast, 85 C and 1.32 V (operating point of the header alone). Start-up after en at slow came 1.44 us after en rose, against 2.11 us without the header, because the ring's outputs start from vss and leave it unbalanced.
+With en low the six outputs sat at vdd through their loads, so the PMOS gate capacitors tunnelled and the tails' drains leaked, and the power-down current read 0.456 uA at fast, 85 C and 1.32 V (clean-clone CI run of commit 060a122). Fix: a PMOS header, 24u/0.3u in four fingers, feeds the loads from vdd, and with en low the buffer's en inverter opens it while a small NMOS pulls the rail to vss, so the outputs and the tail drains fall within a few R_L C_L. A 0.3 um header leaks about an eighth of a minimum-length one at fast and 85 C for about twice its on resistance (2.5 against 4.7 kOhm um at slow and -20 C). The power-down current then read 42.3 nA at fast and 1.8 nA at typical (enlow bench, extracted core, clean-clone CI run of commit 776ef3a). The header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical, averaged over a running schematic macro at code 0 in development runs, and leaks 9.9 nA when off at fast, 85 C and 1.32 V (operating point of the header alone). Start-up after en at slow came 1.44 us after en rose, against 2.11 us without the header, because the ring's outputs start from vss and leave it unbalanced.
 
 ### 9.2 Stop latch and standby logic stopped ngspice
 A first stop latch in the buffer (a pass-gate latch open while the ring's phase was low, with a time-out and mode gates for en and stby) and a wake pulse in the bias stopped from a third to all of the macro transients at typical on "timestep too small" at the project's solver settings (gear, reltol 1e-3, trtol 14, 3 ns maximum step). The runs were a 20 us sequence of en rising, running, a standby and a wake, up to 16 copies with en shifted by 7.1 ns each. The old buffer with the new bias ran 10 of 10, and the buffer alone with sine inputs showed the same failures. Runs of the buffer alone with a chain of inverters hung on its clock phase gave 1 failure in 32 with four inverters, 7 with eight and 16 with twelve. None of these stopped the failures: the kit's standard cells for the gates, wider gates, decoupling on vdd, KLU, trap integration, maxord 1, itl4 50, rshunt from 1e7 to 1e12, reltol 1e-4 and tighter abstol, vntol and chgtol. Two changes cut it, and neither was enough alone:
