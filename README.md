@@ -35,7 +35,7 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of commit 776ef3a on 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`). Both configurations ended SIGNOFF PASS, the four planted faults were caught and the 208 own tests passed. In `signoff run signoff/bluro.toml` the core is extracted from its layout (capacitance only) and the bias, buffer and buffer input routes are schematics with estimated wire loads, which signoff labels "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. The later commits record the parameter sets that the trim bench fitted in it and change documents, and the clean-clone CI run of the last of them, commit bd779e4, ended SIGNOFF PASS on both configurations with the same figures and 208 own tests passed, in 11.2 minutes and 74.2 CPU minutes.
+The figures below come from the clean-clone CI run of commit 776ef3a on 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`). Both configurations ended SIGNOFF PASS, the four planted faults were caught and the 208 own tests passed. In `signoff run signoff/bluro.toml` the core is extracted from its layout (capacitance only) and the bias, buffer and buffer input routes are schematics with estimated wire loads, which signoff labels "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. The later commits record the parameter sets that the trim bench fitted in it and change documents, and clean-clone CI runs of two of them, commits bd779e4 and cefd121, ended SIGNOFF PASS on both configurations with the same figures and 208 own tests passed, in 11.2 minutes and 74.2 CPU minutes and in 10.9 minutes and 70.5 CPU minutes.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
