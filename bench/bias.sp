@@ -25,7 +25,7 @@ venable   en_in         0       pwl(0 0 {en_start} 0 {en_start + en_rise} {vdd})
 * ----------------------------------------------------------------------------
 xen       en  en_in  vlogic  0  sg13g2_buf_1
 vibias    vdd  vdd_bias  0
-xdut      vdd_bias  0  en  nbias  ncas  seed  bluro_bias
+xdut      vdd_bias  0  en  en  nbias  ncas  seed  kick  ready  bluro_bias
 
 * ----------------------------------------------------------------------------
 * Tail load

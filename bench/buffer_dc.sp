@@ -13,7 +13,7 @@ vsup   vdd    0      {vdd}
 ven    en     0      {vdd}
 
 * bias
-xbias  vdd    0      en     nbias  ncas   seed   bluro_bias
+xbias  vdd    0      en     en     nbias  ncas   seed   kick   ready  bluro_bias
 
 * ring-level inputs
 vcm    cm     0      {common}
@@ -24,7 +24,7 @@ rp     srcp   inp    40k
 rn     srcn   inn    40k
 
 * buffer and clk load
-xdut   vdd    0      en     nbias  inp    inn    clk    enb    bluro_buffer
+xdut   vdd    0      en     0      nbias  inp    inn    kick   ready  clk    on     wake   pd     bluro_buffer
 xload  out    clk    vdd    0      sg13g2_buf_4
 xwire  clk    0      cparasitic c=100f
 

@@ -24,6 +24,7 @@ asample  [clk select stop] [dclk dsense dstop] threshold
 aedge    [dclk dsense] dedge  edge
 aflop    dstop dedge null null dstopped den flop
 adrive   [den] [en_in] level
+vstandby stby_in 0 0
 .model threshold adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd})
 .model edge      d_xor
 .model flop      d_dff(ic=0)

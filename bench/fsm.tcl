@@ -151,6 +151,34 @@ proc fsm::stall_periods {ref_half_ps delay_ps stall_ps} {
     return $lost
 }
 
+# clk stays stopped for a request of request_ps and then the wake time
+# named, wake_pd after en or wake_sb after stby. The stop comes at the end
+# of a high phase, under half a clk period after the request, which the
+# readings' spread of one count either side takes up.
+proc fsm::stopped_ps {parameters wake request_ps} {
+    expr {$request_ps + wide(round([dict get $parameters $wake] * 1e12))}
+}
+
+# Codes whose every reading lies within the tolerance, as a 64-bit mask in
+# hex
+proc fsm::within_tolerance {parameters ref_half_ps} {
+    variable target
+    variable tolerance
+    set mask 0
+    for {set code 0} {$code < 64} {incr code} {
+        set within 1
+        foreach count [readings $parameters $code $ref_half_ps] {
+            if {abs($count - $target) > $tolerance} {
+                set within 0
+            }
+        }
+        if {$within} {
+            set mask [expr {$mask | (1 << $code)}]
+        }
+    }
+    format %016llx $mask
+}
+
 # Codes that may be latched with FAIL clear and with FAIL set, as two 64-bit
 # masks in hex
 proc fsm::masks {outcomes} {
@@ -173,9 +201,8 @@ proc fsm::masks {outcomes} {
 proc fsm::exact_set {code count unit} {
     variable periods
     variable ref_half_ps
-    variable names
     set parameters [dict create]
-    foreach name $names {
+    foreach name $fit::frequency_names {
         dict set parameters $name 0.0
     }
     for {set index 0} {$index < 6} {incr index} {
@@ -204,6 +231,18 @@ proc fsm::add_case {name scenario parameter_file parameters ref_half_ps args} {
     variable cases
     lappend cases [dict create name $name scenario $scenario file $parameter_file \
         parameters $parameters ref_half_ps $ref_half_ps plusargs $args]
+}
+
+# A disturbed search case judged only by what a stopped clock must never
+# do: it may end with FAIL set at any code, or with FAIL clear at a code
+# whose every reading lies within the tolerance.
+proc fsm::add_guarded {name parameter_file parameters ref_half_ps disturbances args} {
+    if {[outcomes $parameters $ref_half_ps $disturbances] eq [outcomes $parameters $ref_half_ps]} {
+        error "case $name: the disturbance does not change the outcome"
+    }
+    set every_code [format %016llx [expr {(1 << 64) - 1}]]
+    add_case $name search $parameter_file $parameters $ref_half_ps \
+        +clear=[within_tolerance $parameters $ref_half_ps] +set=$every_code {*}$args
 }
 
 # A search case judged by the outcomes of the FSM's rule. A case meant to end
@@ -235,6 +274,7 @@ proc fsm::build_cases {work case_files} {
         set parameters [read_parameters $path]
         add_search search_$corner $path $parameters $ref_half_ps {} any
         set recorded($corner) $parameters
+        set recorded_file($corner) $path
     }
     if {![info exists recorded(tt)]} {
         error "no tests/cases/model_tt.par, which the reset, load and reference cases need"
@@ -262,25 +302,42 @@ proc fsm::build_cases {work case_files} {
         add_search $name $tt_file $tt $half {} fail
     }
 
-    # Constructed sets: a spoilt first window, and final counts at the edge of
-    # the tolerance
-    lassign [constructed $work missing_edge 30 2495 0.0091] file half
+    # stby high for 20 us from 3 us after the 210th REF rise since the start,
+    # in the final code's window (window 6), with each recorded set. The
+    # count reads about 50 low, so the neighbour may be kept, and only the
+    # confirming window stands between that and a code beyond the tolerance.
+    set delay 3000000
+    set hold 20000000
+    foreach corner [lsort [array names recorded]] {
+        set stopped [stopped_ps $recorded($corner) wake_sb $hold]
+        set lost [stall_periods $ref_half_ps $delay $stopped]
+        add_guarded standby_$corner $recorded_file($corner) $recorded($corner) $ref_half_ps \
+            [list 6 [expr {$stopped - $lost * 2 * $ref_half_ps}]] \
+            +standby_after=210 +standby_delay=$delay +standby=$hold +extra_periods=$lost
+    }
+
+    # Constructed sets, with the typical set's wake times: a spoilt first
+    # window, and final counts at the edge of the tolerance
+    set wake [dict filter $tt key {*}$fit::wake_names]
+    lassign [constructed $work missing_edge 30 2495 0.0091 $wake] file half
     add_search missing_edge $file [read_parameters $file] $half \
         [list 0 [expr {-2 * $half}]] fail +drop=16 +extra_periods=1
 
-    # 100 us from 3 us after the 13th REF rise since the start. The count
-    # reads about 22 low, so bit 5 is dropped and the neighbour step ends one
-    # code off, still within the tolerance.
-    set delay 3000000
+    # en low for 100 us from 3 us after the 13th REF rise since the start,
+    # and clk stopped until wake_pd after en rises. The count reads about 22
+    # low and 2.56 more for each us of wake_pd, so bit 5 is dropped and the
+    # neighbour step ends one code off, still within the tolerance.
     set stall 100000000
-    lassign [constructed $work clk_stall 32 2512 0.0091] file half
-    set lost [stall_periods $half $delay $stall]
-    add_search clk_stall $file [read_parameters $file] $half \
-        [list 0 [expr {$stall - $lost * 2 * $half}]] any \
+    lassign [constructed $work clk_stall 32 2512 0.0091 $wake] file half
+    set parameters [read_parameters $file]
+    set stopped [stopped_ps $parameters wake_pd $stall]
+    set lost [stall_periods $half $delay $stopped]
+    add_search clk_stall $file $parameters $half \
+        [list 0 [expr {$stopped - $lost * 2 * $half}]] any \
         +stall_after=13 +stall_delay=$delay +stall=$stall +extra_periods=$lost
 
     foreach {name count want} {final_plus_15 2515 pass final_plus_16 2516 fail final_minus_15 2485 pass final_minus_16 2484 fail} {
-        lassign [constructed $work $name 27 $count 0.025] file half
+        lassign [constructed $work $name 27 $count 0.025 $wake] file half
         add_search $name $file [read_parameters $file] $half {} $want
     }
 
@@ -305,11 +362,13 @@ proc fsm::build_cases {work case_files} {
         missing_final      6  2 2505 0.0091
         missing_neighbour  7  1 2512 0.036
     } {
-        lassign [constructed $work $name $code $count $unit] file half
+        lassign [constructed $work $name $code $count $unit $wake] file half
         if {[string match stall_* $name]} {
-            set lost [stall_periods $half $delay $stall]
-            add_search $name $file [read_parameters $file] $half \
-                [list $window [expr {$stall - $lost * 2 * $half}]] fail \
+            set parameters [read_parameters $file]
+            set stopped [stopped_ps $parameters wake_pd $stall]
+            set lost [stall_periods $half $delay $stopped]
+            add_search $name $file $parameters $half \
+                [list $window [expr {$stopped - $lost * 2 * $half}]] fail \
                 +stall_after=[expr {12 + 33 * $window}] +stall_delay=$delay +stall=$stall +extra_periods=$lost
         } else {
             add_search $name $file [read_parameters $file] $half \
@@ -319,11 +378,12 @@ proc fsm::build_cases {work case_files} {
     return $cases
 }
 
-# Writes an exact set into the work folder, and returns its file and REF
-# half period. The cases read the file back, so they judge what the model
-# reads.
-proc fsm::constructed {work name code count unit} {
+# Writes an exact set with the given wake times into the work folder, and
+# returns its file and REF half period. The cases read the file back, so
+# they judge what the model reads.
+proc fsm::constructed {work name code count unit wake} {
     lassign [exact_set $code $count $unit] parameters half
+    set parameters [dict merge $parameters $wake]
     set file [file join $work $name.par]
     write_parameters $file $parameters "written by tclsh bench/fsm.tcl: code $code reads $count"
     list $file $half

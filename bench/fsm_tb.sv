@@ -26,6 +26,7 @@ module fsm_tb;
     real         vdd  = 1.2;
     real         temp = 27.0;
     logic        en;
+    logic        stby;
     logic        clk;
     logic        rst_n;
     logic        start;
@@ -37,7 +38,7 @@ module fsm_tb;
     logic        fail;
 
     bluro #(.PARAMETERS("bluro.par")) macro (
-        .vdd, .temp, .en, .trim, .clk
+        .vdd, .temp, .en, .stby, .trim, .clk
     );
 
     bluro_trim dut (
@@ -59,6 +60,9 @@ module fsm_tb;
     int          stall_after;
     longint      stall_delay;
     longint      stall;
+    int          standby_after;
+    longint      standby_delay;
+    longint      standby;
     int          extra_periods;
     int          busy;
 
@@ -75,6 +79,9 @@ module fsm_tb;
         if (!$value$plusargs("stall_after=%d", stall_after)) stall_after = 0;
         if (!$value$plusargs("stall_delay=%d", stall_delay)) stall_delay = 0;
         if (!$value$plusargs("stall=%d", stall)) stall = 0;
+        if (!$value$plusargs("standby_after=%d", standby_after)) standby_after = 0;
+        if (!$value$plusargs("standby_delay=%d", standby_delay)) standby_delay = 0;
+        if (!$value$plusargs("standby=%d", standby)) standby = 0;
         if (!$value$plusargs("extra_periods=%d", extra_periods)) extra_periods = 0;
         if (!$value$plusargs("busy=%d", busy)) busy = 0;
         if (ref_half <= 0)
@@ -162,6 +169,7 @@ module fsm_tb;
     task automatic power_on();
         rst_n   = 1'b0;
         en      = 1'b0;
+        stby    = 1'b0;
         start   = 1'b0;
         load    = 1'b0;
         code_in = '0;
@@ -224,9 +232,11 @@ module fsm_tb;
     string      busy_reason = "";
     logic [5:0] busy_before;
 
-    // Stall and busy requests run beside the search once it has started
+    // Stall, standby and busy requests run beside the search once it has
+    // started
     logic search_started = 1'b0;
     logic stalled = 1'b0;
+    logic stood_by = 1'b0;
     logic busy_made = 1'b0;
 
     initial begin
@@ -238,6 +248,23 @@ module fsm_tb;
         en = 1'b1;
         stalled = 1'b1;
     end
+
+    initial begin
+        wait (search_started && standby > 0);
+        wait (ref_rises - ref_at_start == standby_after);
+        #(standby_delay);
+        stby = 1'b1;
+        #(standby);
+        stby = 1'b0;
+        stood_by = 1'b1;
+    end
+
+    // A high phase may end in standby, but clk must not rise there
+    int standby_rises = 0;
+
+    always @(posedge clk)
+        if (stby === 1'b1)
+            standby_rises++;
 
     initial begin
         wait (search_started && busy != 0);
@@ -296,10 +323,13 @@ module fsm_tb;
 
         search_passed = outcome_passed();
 
-        if ((drop > 0 && !dropped) || (stall > 0 && !stalled) || (busy != 0 && !busy_made))
+        if ((drop > 0 && !dropped) || (stall > 0 && !stalled) || (standby > 0 && !stood_by)
+                || (busy != 0 && !busy_made))
             finish(1'b0, {"the disturbance was not applied before DONE, ", state_text()});
         else if (busy_error)
             finish(1'b0, {busy_reason, ", ", state_text()});
+        else if (standby_rises > 0)
+            finish(1'b0, $sformatf("clk rose %0d times with stby high, %s", standby_rises, state_text()));
         else if (search_periods > MAX_PERIODS + extra_periods)
             finish(1'b0, $sformatf("%s after %0d REF periods, over %0d", state_text(), search_periods,
                                    MAX_PERIODS + extra_periods));

@@ -7,7 +7,7 @@ bluro_stage small-signal gain at its crossing point
 * supply and bias
 vsupply vdd 0 {vdd}
 venable en  0 {vdd}
-xbias   vdd 0 en nbias ncas seed bluro_bias
+xbias   vdd 0 en en nbias ncas seed kick ready bluro_bias
 
 * A replica stage with its outputs fed back crossed to its inputs settles
 * at the balance point, which sets the common level of the stage under test.

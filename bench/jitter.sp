@@ -17,7 +17,7 @@ BLURO period jitter estimate from delay cell noise
 * ----------------------------------------------------------------------------
 vcell    cell_vdd 0 {vdd}
 vcell_en cell_en  0 {vdd}
-xcbias   cell_vdd 0 cell_en cell_nbias cell_ncas cell_seed bluro_bias
+xcbias   cell_vdd 0 cell_en cell_en cell_nbias cell_ncas cell_seed cell_kick cell_ready bluro_bias
 xcross   cell_vdd 0 cell_nbias cell_ncas level_n level_p level_p level_n bluro_stage
 vnoise   cell_inp level_p 0 ac 1
 xcell    cell_vdd 0 cell_nbias cell_ncas cell_inp level_p cell_outp cell_outn bluro_stage
@@ -35,6 +35,7 @@ xload_n  cell_outn 0 code_on code_on 0 code_on code_on 0 bluro_load
 vsupply  supply 0 {macro_on * vdd}
 vlogic   logic  0 {macro_on * vdd}
 venable  en_in  0 {macro_on * vdd}
+vstandby stby_in 0 0
 .ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
 
 .control

@@ -1,8 +1,9 @@
 * ============================================================================
 * macro.spice  bluro with its kit-cell drivers and clk load
 * ============================================================================
-* The deck supplies the nodes supply (main rail source), logic (driver rail)
-* and en_in (enable command), and sets the trim code with alterparam code.
+* The deck supplies the nodes supply (main rail source), logic (driver rail),
+* en_in (enable command) and stby_in (standby command), and sets the trim
+* code with alterparam code.
 * A deck's .tran card may use frequency_stop, which follows the code.
 
 .include cir/bluro.spice
@@ -33,12 +34,13 @@
 * Macro
 * ----------------------------------------------------------------------------
 rsupply supply vdd 10
-xdut    vdd 0 en t0 t1 t2 t3 t4 t5 clk bluro
+xdut    vdd 0 en stby t0 t1 t2 t3 t4 t5 clk bluro
 
 * ----------------------------------------------------------------------------
-* Enable and trim code from kit cells
+* Enable, standby and trim code from kit cells
 * ----------------------------------------------------------------------------
 xen     en  en_in    logic 0 sg13g2_buf_1
+xstby   stby stby_in logic 0 sg13g2_buf_1
 vcode0  in0 0 {c0*vdd}
 vcode1  in1 0 {c1*vdd}
 vcode2  in2 0 {c2*vdd}

@@ -14,7 +14,7 @@ BLURO tail and cascode saturation margin over the ring's swing
 vsupply vdd  0 {vdd}
 venable en   0 {vdd}
 vcode   code 0 {vdd}
-xbias   vdd 0 en nbias ncas seed bluro_bias
+xbias   vdd 0 en en nbias ncas seed kick ready bluro_bias
 xring   vdd 0 nbias ncas seed o1p o1n o2p o2n o3p o3n bluro_ring
 xload1  o1p 0 code code code code code code bluro_load
 xload2  o1n 0 code code code code code code bluro_load

@@ -9,6 +9,7 @@ BLURO start from a supply ramp at codes 0 and 63
 vsupply supply 0 PWL(0 0 1u 0 2u {vdd})
 vlogic  logic  0 PWL(0 0 1u 0 2u {vdd})
 venable en_in  0 PWL(0 0 1u 0 2u {vdd})
+vstandby stby_in 0 0
 
 * Over the 40 mismatch samples of the CI run of commit a586ad0 the ring's
 * amplitude was within 1% of its final value by 3.91 us at code 0 and 4.28 us

@@ -214,15 +214,18 @@ proc measure::oscillating {times clock supply ring} {
 # supply, and that last to the end of the run. Returns seconds after event,
 # or the whole time to the end of the run when that never happens, which is
 # a bound the figure then fails.
-proc measure::arrival {times clock supply event} {
+proc measure::arrival {times clock supply event {run_us ""}} {
     variable periods_judged
     variable arrival_periods
     variable arrival_tolerance
     variable min_run_us
 
+    if {$run_us eq ""} {
+        set run_us $min_run_us
+    }
     set end_time [lindex $times end]
-    if {$end_time - $event < $min_run_us * 1e-6} {
-        error "measure: the run ends [expr {($end_time - $event) * 1e6}] us after the event, $min_run_us us needed"
+    if {$end_time - $event < $run_us * 1e-6} {
+        error "measure: the run ends [expr {($end_time - $event) * 1e6}] us after the event, $run_us us needed"
     }
     set never [expr {$end_time - $event}]
 
@@ -255,6 +258,60 @@ proc measure::arrival {times clock supply event} {
         return $never
     }
     return [expr {[lindex $edges $first_good] - $event}]
+}
+
+# ----------------------------------------------------------------------------
+# Stops and wakes
+# ----------------------------------------------------------------------------
+
+# Shortest clk phase, high or low, from the first event to the end of the
+# first count periods after the last wake, in percent of the mean of the
+# last periods_judged of those periods. A clock that gives fewer periods
+# after the last wake returns 0, which fails any bound.
+proc measure::shortest_phase {times clock supply from last_wake count} {
+    variable periods_judged
+    if {$supply <= 0} {
+        error "measure: supply $supply is not positive"
+    }
+    if {$last_wake < $from} {
+        error "measure: the last wake at $last_wake comes before the first event at $from"
+    }
+    if {$count < $periods_judged} {
+        error "measure: $count periods after the wake, at least $periods_judged needed"
+    }
+    set level [expr {$supply / 2.0}]
+    set rises [crossings $times $clock $level rise]
+    set falls [crossings $times $clock $level fall]
+
+    set after_wake [lmap edge $rises {expr {$edge > $last_wake ? $edge : [continue]}}]
+    if {[llength $after_wake] < $count + 1} {
+        return 0.0
+    }
+    set window_end [lindex $after_wake $count]
+    set settled [mean [periods [lrange $after_wake [expr {$count - $periods_judged}] $count]]]
+
+    set edges [lsort -real [concat $rises $falls]]
+    set edges [lmap edge $edges {expr {$edge >= $from && $edge <= $window_end ? $edge : [continue]}}]
+    set shortest Inf
+    foreach phase [periods $edges] {
+        set shortest [expr {min($shortest, $phase)}]
+    }
+    return [expr {100.0 * $shortest / $settled}]
+}
+
+# Times at which values crosses half of supply in direction while other is
+# above (high 1) or below (high 0) half of supply.
+proc measure::events {times values supply direction other high} {
+    set level [expr {$supply / 2.0}]
+    set result {}
+    foreach edge [crossings $times $values $level $direction] {
+        set index [lsearch -bisect -real $times $edge]
+        set state [expr {[lindex $other $index] > $level}]
+        if {$state == $high} {
+            lappend result $edge
+        }
+    }
+    return $result
 }
 
 # Time after event from which value stays within tolerance of its final

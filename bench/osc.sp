@@ -8,6 +8,7 @@ BLURO whole macro oscillating at codes 4 and 59
 vsupply supply 0 {vdd}
 vlogic  logic  0 {vdd}
 venable en_in  0 {vdd}
+vstandby stby_in 0 0
 
 * Ring started unbalanced to save settling; post.tcl counts a run only once
 * the ring amplitude has settled.

@@ -153,4 +153,36 @@ set terminal pngcairo size 760,420 font "sans,10"
 plot [join $plot_lines ", "]
 }]]
 
-puts "plots: wrote doc/frequency_code.png, doc/trimmed_frequency.png and doc/startup.png from $run_folder ($run_name)"
+# ----------------------------------------------------------------------------
+# Standby sequence, transistors
+# ----------------------------------------------------------------------------
+set path [file join $run_folder phases tt standby_0.dat]
+if {![file isfile $path]} {
+    fail "no $path"
+}
+set table [measure::read_table $path]
+set data ""
+foreach time [measure::column $table 0] clock [measure::column $table 1] en [measure::column $table 4] \
+        stby [measure::column $table 5] current [measure::column $table 6] {
+    append data "[expr {$time * 1e6}] $clock [expr {$en + 1.6}] [expr {$stby + 3.2}] [expr {-1e6 * $current}]\n"
+}
+write_file [file join $work standby.txt] $data
+gnuplot standby [string cat $style [subst {
+set output 'doc/standby.png'
+set title 'Standby and wake at code 0, typical, traces offset by 1.6 V ($run_name)' noenhanced
+set xlabel 'time (us)'
+set ylabel 'voltage (V)'
+set y2label 'supply current (uA)'
+set ytics nomirror
+set y2tics
+set xrange \[8:16\]
+set y2range \[0:60\]
+set key outside right
+set terminal pngcairo size 760,420 font "sans,10"
+plot '[file join $work standby.txt]' using 1:2 with lines title 'clk', \
+     '[file join $work standby.txt]' using 1:3 with lines title 'en', \
+     '[file join $work standby.txt]' using 1:4 with lines title 'stby', \
+     '[file join $work standby.txt]' using 1:5 axes x1y2 with lines dashtype 2 title 'supply current'
+}]]
+
+puts "plots: wrote doc/frequency_code.png, doc/trimmed_frequency.png, doc/startup.png and doc/standby.png from $run_folder ($run_name)"

@@ -127,6 +127,56 @@ proc mode_enlow {codes} {
     return 1
 }
 
+# Shortest clk phase of each sequence from its first event to 20 periods
+# after its last wake. A wake is en rising with stby low or stby falling
+# with en high, and the supply sequence starts where the rail passes 1%.
+# The enable and supply sequences run at code 0, the standby one at each
+# code, which also gives the current over the last 1 us of its first
+# standby and the wake-up from it, judged up to the next stop.
+proc mode_phases {codes} {
+    set sequences [list enable_0 supply_0 {*}[lmap code $codes {string cat standby_ $code}]]
+    foreach sequence $sequences {
+        lassign [split $sequence _] prefix code
+        set table [load $sequence.dat]
+        lassign [traces $table] times clock supply
+        set en [measure::column $table 4]
+        set stby [measure::column $table 5]
+        set wakes [lsort -real [concat [measure::events $times $en $supply rise $stby 0] \
+                                       [measure::events $times $stby $supply fall $en 1]]]
+        if {[llength $wakes] == 0} {
+            error "post: the $prefix sequence of code $code has no wake"
+        }
+        set first [lindex $wakes 0]
+        if {$prefix eq "supply"} {
+            set first [event_time $times [measure::column $table 2] 0.01]
+        }
+        figure phase_min_pct [measure::shortest_phase $times $clock $supply $first [lindex $wakes end] $measure::arrival_periods]
+    }
+
+    foreach code $codes {
+        set table [load standby_$code.dat]
+        lassign [traces $table] times clock supply
+        set en [measure::column $table 4]
+        set stby [measure::column $table 5]
+        set stops [measure::events $times $stby $supply rise $en 1]
+        set wakes [measure::events $times $stby $supply fall $en 1]
+        if {[llength $stops] < 2 || [llength $wakes] == 0 || [lindex $wakes 0] < [lindex $stops 0]
+                || [lindex $wakes 0] > [lindex $stops 1]} {
+            error "post: the standby sequence of code $code lacks a standby, a wake and a second standby"
+        }
+        lassign $stops stop next
+        set wake [lindex $wakes 0]
+        if {$wake - $stop < 2e-6} {
+            error "post: the first standby of code $code lasts under 2 us"
+        }
+        set current [average $times [measure::column $table 6] [expr {$wake - 1e-6}] $wake]
+        figure idd_standby_ua [expr {1e6 * abs($current)}]
+        lassign [measure::window $times 0 $next $clock] window_times window_clock
+        figure wake_standby_us [expr {1e6 * [measure::arrival $window_times $window_clock $supply $wake 5.0]}]
+    }
+    return 1
+}
+
 # Whether each code oscillates, with the ring amplitude over the last 2 us
 # and the frequency and duty cycle beside it, so that mismatch shows in an
 # analog figure.
@@ -258,6 +308,7 @@ if {[catch {
         current   {set complete [mode_current $codes]}
         startup   {set complete [mode_startup $codes]}
         enlow     {set complete [mode_enlow $codes]}
+        phases    {set complete [mode_phases $codes]}
         cold      {set complete [mode_cold $codes]}
         bias      {set complete [mode_bias]}
         jitter    {set complete [mode_jitter]}

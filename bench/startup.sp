@@ -14,6 +14,7 @@ BLURO start-up after a supply ramp and after enable
 vsupply supply 0 PWL(0 {rail0} 1u {rail0} 2u {vdd})
 vlogic  logic  0 PWL(0 {rail0} 1u {rail0} 2u {vdd})
 venable en_in  0 PWL(0 0 {en_start} 0 {en_start + en_rise} {vdd})
+vstandby stby_in 0 0
 
 .tran 1n 33u 0 3n
 

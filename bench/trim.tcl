@@ -7,6 +7,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
+source [file join $here wake.tcl]
 source [file join $here .. model fit.tcl]
 
 set target_hz     2.56e6
@@ -20,6 +21,17 @@ set pairing_codes {62}
 set law_codes     {0 62}
 set law_points    {{1.08 27} {1.32 27} {1.2 -20} {1.2 85} {1.26 85} {1.14 -20}}
 set jobs          1
+
+# Wake runs at code 0, 1.2 V and 27 C, from power-down by en and from
+# standby by stby, each named for the parameter it measures. Standby lasts
+# 4 us, so the stop's time-out of at most 0.52 us and 3 us of nbias decay
+# both lie before the event, and clk must stay low over the last 1 us.
+set wake_runs {
+    wake_pd {signal en   direction rise event 2e-6}
+    wake_sb {signal stby direction fall event 4e-6}
+}
+set wake_after    4e-6
+set wake_quiet    1e-6
 
 # The fit never sees a check condition, so the check can fail.
 foreach point $law_points {
@@ -122,9 +134,10 @@ proc write_deck {code vdd temp {stop ""}} {
     puts $handle [string map [list @NAME@ $name @CODE@ $code @LENGTH@ $length] {
 .include bench/macro.spice
 
-vsupply supply 0 {vdd}
-vlogic  logic  0 {vdd}
-venable en_in  0 {vdd}
+vsupply  supply  0 {vdd}
+vlogic   logic   0 {vdd}
+venable  en_in   0 {vdd}
+vstandby stby_in 0 0
 .ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
 .tran 1n @LENGTH@ 0 3n
 
@@ -137,6 +150,53 @@ source bench/runs.control
 .end}]
     close $handle
     return $name
+}
+
+# A wake run starts from the stopped state's operating point, with no
+# initial condition on the ring. Its command edge takes 10 ns, through the
+# kit buffer that drives the pin.
+proc write_wake_deck {name} {
+    set run [dict get $::wake_runs $name]
+    dict with run {}
+    set edge [format %.4g [expr {$event + 10e-9}]]
+    set stop [format %.4g [expr {$event + $::wake_after}]]
+    if {$signal eq "en"} {
+        set sources "venable  en_in   0 PWL(0 0 $event 0 $edge {vdd})\nvstandby stby_in 0 0"
+    } else {
+        set sources "venable  en_in   0 {vdd}\nvstandby stby_in 0 PWL(0 {vdd} $event {vdd} $edge 0)"
+    }
+    set handle [open [file join $::run_dir $name.sp] w]
+    puts $handle "BLURO trim bench wake run $name at 1.2 V and 27 C"
+    puts $handle $::header
+    puts $handle ".temp 27"
+    puts $handle ".param vdd=1.2"
+    puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    puts $handle ".include $::stdcells"
+    puts $handle [string map [list @NAME@ $name @SIGNAL@ $signal @SOURCES@ $sources @STOP@ $stop] {
+.include bench/macro.spice
+
+vsupply  supply  0 {vdd}
+vlogic   logic   0 {vdd}
+@SOURCES@
+.tran 1n @STOP@ 0 3n
+
+.control
+set codes  = ( 0 )
+set prefix = @NAME@
+set extra  = ( v(@SIGNAL@) )
+source bench/runs.control
+.endc
+.end}]
+    close $handle
+    return $name
+}
+
+# Seconds from the event of a wake run to clk's first rising edge
+proc read_wake {name} {
+    set run [dict get $::wake_runs $name]
+    dict with run {}
+    check_log $name
+    wake::from_file ${name}_0.dat $direction $::wake_quiet "$name ($signal)"
 }
 
 # ngspice copies its output into the run's log through a pipe. The pipe's
@@ -166,8 +226,9 @@ proc collect_run {channel name} {
 # Runs every point not yet measured, then reads each one's frequency. A
 # ring slower than the deck's estimate, as under a wiring fault, can end its
 # run before ten settled periods. Such a point is run once more, fourteen of
-# its measured periods long, and must settle then.
-proc simulate {points} {
+# its measured periods long, and must settle then. also names decks already
+# written that run in the same batch and are read by their callers.
+proc simulate {points {also {}}} {
     set queue {}
     foreach point $points {
         lassign $point code vdd temp
@@ -178,7 +239,7 @@ proc simulate {points} {
             set ::point_of($name) [list $code $vdd $temp]
         }
     }
-    run_all $queue
+    run_all [concat $queue $also]
 
     set longer {}
     foreach name $queue {
@@ -308,8 +369,9 @@ if {[catch {
     set header [read_header]
     set origin "written by the trim bench at corner $corner (process $env(SIGNOFF_PROCESS))"
 
-    # code terms at 1.2 V and 27 C
-    simulate [lmap code [list 0 {*}$single_bits {*}$pairing_codes] {list $code 1.2 27}]
+    # code terms and wake times at 1.2 V and 27 C
+    set wake_names [lmap name [dict keys $wake_runs] {write_wake_deck $name}]
+    simulate [lmap code [list 0 {*}$single_bits {*}$pairing_codes] {list $code 1.2 27}] $wake_names
     set parameters [fit::code_terms [frequency 0] [lmap code $single_bits {frequency $code}] \
         [lmap code $pairing_codes {list $code [frequency $code]}]]
     figure f0_mhz [expr {[dict get $parameters f0] / 1e6}]
@@ -317,10 +379,14 @@ if {[catch {
         figure c$bit [dict get $parameters c$bit]
     }
     figure a5 [dict get $parameters a5]
+    foreach name $wake_names {
+        dict set parameters $name [read_wake $name]
+        figure ${name}_us [expr {1e6 * [dict get $parameters $name]}]
+    }
 
     # search, where the supply and temperature terms drop out
     set search_parameters $parameters
-    foreach name [lrange $fit::names [llength $fit::code_names] end] {
+    foreach name [concat $fit::law_names $fit::slope_names] {
         dict set search_parameters $name 0.0
     }
     figure model_step_31_32_pct [measure::step [fit::frequency $search_parameters 31 1.2 27] \
@@ -397,7 +463,7 @@ if {[catch {
     lassign $law_codes low high
     set parameters [dict merge $parameters [fit::law_terms \
         $law($low) [fit::load $parameters $low] $law($high) [fit::load $parameters $high]]]
-    foreach name [lrange $fit::names [llength $fit::code_names] end] {
+    foreach name [concat $fit::law_names $fit::slope_names] {
         figure $name [dict get $parameters $name]
     }
     fit::write_parameters [file join $run_dir model.par] $parameters $origin

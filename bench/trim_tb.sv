@@ -23,6 +23,7 @@ module trim_tb;
     real        vdd  = 1.2;
     real        temp = 27.0;
     logic       en;
+    logic       stby;
     logic       clk;
     logic       rst_n;
     logic       start;
@@ -38,6 +39,7 @@ module trim_tb;
         .vdd  (vdd),
         .temp (temp),
         .en   (en),
+        .stby (stby),
         .trim (trim),
         .clk  (clk)
     );
@@ -70,6 +72,7 @@ module trim_tb;
     // stopped clock still ends the run through the reference count.
     initial begin
         en    = 1'b0;
+        stby  = 1'b0;
         rst_n = 1'b0;
         start = 1'b0;
         #100;

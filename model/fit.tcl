@@ -7,15 +7,20 @@
 #       / (1 + x + a5 b5 c5 (x - c5))
 #
 # with x = sum b_i c_i, dV = V - 1.2 and dT = T - 27, where every supply and
-# temperature coefficient k moves with the switched load as k + kx x. Every
-# proc raises an error on input it cannot judge.
+# temperature coefficient k moves with the switched load as k + kx x. A set
+# also holds wake_pd and wake_sb, the seconds from en rising and from stby
+# falling to the first rising clk edge. Every proc raises an error on input
+# it cannot judge.
 
 namespace eval fit {
-    variable code_names   {f0 c0 c1 c2 c3 c4 c5 a5}
-    variable law_names    {kv kv2 k1 k2 kvt kvtt}
-    variable names        [concat $code_names $law_names [lmap name $law_names {string cat $name x}]]
-    variable nominal_vdd  1.2
-    variable nominal_temp 27.0
+    variable code_names      {f0 c0 c1 c2 c3 c4 c5 a5}
+    variable law_names       {kv kv2 k1 k2 kvt kvtt}
+    variable slope_names     [lmap name $law_names {string cat $name x}]
+    variable frequency_names [concat $code_names $law_names $slope_names]
+    variable wake_names      {wake_pd wake_sb}
+    variable names           [concat $frequency_names $wake_names]
+    variable nominal_vdd     1.2
+    variable nominal_temp    27.0
 }
 
 proc fit::positive {value what} {
@@ -260,9 +265,23 @@ proc fit::law_terms {low_law low_x high_law high_x} {
 # Model equation
 # ----------------------------------------------------------------------------
 
+# The whole set, as a parameter file holds it
 proc fit::check {parameters} {
-    variable names
-    foreach name $names {
+    variable wake_names
+    check_frequency $parameters
+    foreach name $wake_names {
+        if {![dict exists $parameters $name]} {
+            error "fit: parameter $name is missing"
+        }
+        positive [dict get $parameters $name] "parameter $name"
+    }
+    return $parameters
+}
+
+# The terms of the frequency alone, which need no wake time
+proc fit::check_frequency {parameters} {
+    variable frequency_names
+    foreach name $frequency_names {
         if {![dict exists $parameters $name]} {
             error "fit: parameter $name is missing"
         }
@@ -278,7 +297,7 @@ proc fit::frequency {parameters code volts celsius} {
     variable law_names
     number $volts supply
     number $celsius temperature
-    check $parameters
+    check_frequency $parameters
     set x [load $parameters $code]
     foreach name $law_names {
         set $name [expr {[dict get $parameters $name] + [dict get $parameters ${name}x] * $x}]
@@ -307,7 +326,7 @@ proc fit::write_parameters {path parameters comment} {
         puts $handle "# $line"
     }
     foreach name $names {
-        puts $handle [format "%-5s %.12g" $name [dict get $parameters $name]]
+        puts $handle [format "%-7s %.12g" $name [dict get $parameters $name]]
     }
     close $handle
 }

@@ -15,9 +15,11 @@ proc parameter_file {name text} {
     makeFile $text $name
 }
 
+set wake {wake_pd 2.1e-06 wake_sb 6.3e-07}
+
 proc unit_set {f0 unit} {
-    set parameters [dict create f0 $f0]
-    foreach name [lrange $fsm::names 7 end] {
+    set parameters [dict merge [dict create f0 $f0] $::wake]
+    foreach name [lrange $fit::frequency_names 7 end] {
         dict set parameters $name 0.0
     }
     for {set index 0} {$index < 6} {incr index} {
@@ -48,6 +50,8 @@ k1x 0.0
 k2x 0.0
 kvtx 0.0
 kvttx 0.0
+wake_pd 2.1e-06
+wake_sb 6.3e-07
 }
 
 # ----------------------------------------------------------------------------
@@ -56,8 +60,9 @@ kvttx 0.0
 test read-known {names and values come back, comments and blanks skipped} -body {
     set parameters [fsm::read_parameters [parameter_file good.par $good]]
     list [expr {double([dict get $parameters f0])}] [expr {double([dict get $parameters c5])}] \
-        [expr {double([dict get $parameters k1])}] [dict size $parameters]
-} -result {3200000.0 0.32 -0.0001 20}
+        [expr {double([dict get $parameters k1])}] [expr {double([dict get $parameters wake_sb])}] \
+        [dict size $parameters]
+} -result {3200000.0 0.32 -0.0001 6.3e-7 22}
 
 test read-written {a written set reads back equal} -body {
     set parameters [unit_set 3.17e6 0.0091]
@@ -66,7 +71,11 @@ test read-written {a written set reads back equal} -body {
     set written [fsm::read_parameters $path]
     removeFile written.par
     lmap name $fsm::names {expr {[dict get $written $name] == [dict get $parameters $name]}}
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test read-no-wake {a set without wake_sb is an error} -body {
+    fsm::read_parameters [parameter_file no_wake.par [string map {"wake_sb 6.3e-07" ""} $good]]
+} -returnCodes error -match glob -result {*parameter wake_sb is missing*}
 
 # ----------------------------------------------------------------------------
 # Frequency and counts
@@ -185,6 +194,19 @@ test masks-known {codes with FAIL clear and set go into separate masks} -body {
     fsm::masks {{27 0} {28 1} {0 1}}
 } -result {0000000008000000 0000000010000001}
 
+test within-tolerance-edge {a code reading 15 off is within the tolerance and one reading 16 off is not} -body {
+    lmap count {2515 2516 2485 2484} {
+        lassign [fsm::exact_set 27 $count 0.025] parameters half
+        fsm::within_tolerance $parameters $half
+    }
+} -result {0000000008000000 0000000000000000 0000000008000000 0000000000000000}
+
+test within-tolerance-neighbours {with 1 percent steps only the code reading 2499 or 2500 lies within} -body {
+    set parameters [unit_set 3.2e6 0.01]
+    list [fsm::readings $parameters 25 $nominal_half] [fsm::readings $parameters 24 $nominal_half] \
+        [fsm::readings $parameters 26 $nominal_half] [fsm::within_tolerance $parameters $nominal_half]
+} -result {{2499 2500} {2520 2521} {2480 2481} 0000000002000000}
+
 # ----------------------------------------------------------------------------
 # Stall
 # ----------------------------------------------------------------------------
@@ -203,6 +225,10 @@ test stall-low-phase {a stall that starts while REF is low is an error} -body {
 test stall-edge {a REF rise at the end of the stall is an error} -body {
     fsm::stall_periods $nominal_half 3000000 [expr {3 * 2 * $nominal_half - 3000000 + 500000}]
 } -returnCodes error -match glob -result {*within 1 us of the end*}
+
+test stopped-wake {en stops clk for wake_pd beyond its request, and stby for wake_sb} -body {
+    list [fsm::stopped_ps $wake wake_pd 100000000] [fsm::stopped_ps $wake wake_sb 350000000]
+} -result {102100000 350630000}
 
 # ----------------------------------------------------------------------------
 # Cases
@@ -235,6 +261,45 @@ proc spoilt_cases {} {
 test cases-spoilt {the spoilt cases hit windows 6 and 7 and allow only FAIL set} -body {
     spoilt_cases
 } -result {stall_final {+clear=0000000000000000 +set=0000000000001000 +stall_after=210 +extra_periods=3} stall_neighbour {+clear=0000000000000000 +set=0000000000000010 +stall_after=243 +extra_periods=3} missing_final {+clear=0000000000000000 +set=0000000000000008 +drop=214 +extra_periods=1} missing_neighbour {+clear=0000000000000000 +set=0000000000000004 +drop=247 +extra_periods=1}}
+
+# The plusargs of the standby case of a typical set with the given wake_sb
+proc standby_case {wake_sb} {
+    set work [file join [temporaryDirectory] standby]
+    file delete -force $work
+    file mkdir $work
+    set path [file join $work model_tt.par]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list "wake_sb 6.3e-07" "wake_sb $wake_sb"] $::good]
+    close $handle
+    try {
+        set cases [fsm::build_cases $work [list $path]]
+    } finally {
+        file delete -force $work
+    }
+    foreach case $cases {
+        if {[dict get $case name] eq "standby_tt"} {
+            return [dict get $case plusargs]
+        }
+    }
+    error "no standby_tt case"
+}
+
+test cases-standby {stby holds 20 us in the final window, and FAIL set at any code or code 25 alone may end it} -body {
+    standby_case 6.3e-07
+} -result {+clear=0000000002000000 +set=ffffffffffffffff +standby_after=210 +standby_delay=3000000 +standby=20000000 +extra_periods=0}
+
+test cases-standby-late-wake {a wake_sb of 20 us restarts clk after a REF rise, which is lost} -body {
+    lindex [standby_case 2e-05] end
+} -result {+extra_periods=1}
+
+test cases-standby-wake-at-rise {a wake_sb that restarts clk within 1 us of a REF rise is an error} -body {
+    standby_case 7.5e-06
+} -returnCodes error -match glob -result {*within 1 us of the end*}
+
+test cases-guarded-no-effect {a guarded case whose disturbance changes no outcome is an error} -body {
+    lassign [fsm::exact_set 27 2505 0.0091] parameters half
+    fsm::add_guarded no_effect unused.par $parameters $half [list 7 [expr {-2 * $half}]]
+} -returnCodes error -match glob -result {*the disturbance does not change the outcome*}
 
 test cases-no-effect {a disturbance that changes no outcome is an error} -body {
     lassign [fsm::exact_set 27 2505 0.0091] parameters half

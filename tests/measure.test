@@ -157,6 +157,121 @@ test arrival-short-run {a run shorter than 30 us after the event is an error} -b
     measure::arrival $times $clock 1.2 0.0
 } -returnCodes error -match glob -result {*30.0 us needed*}
 
+test arrival-own-run {a shorter run may be judged against its own bound} -body {
+    lassign [signals::clock 25e-6 2e-9 2.56e6 start 3e-6] times clock
+    near [measure::arrival $times $clock 1.2 1e-6 20.0] 2.0005e-6 2e-9
+} -result 1
+
+test arrival-own-run-short {a run shorter than its own bound is an error} -body {
+    lassign [signals::clock 15e-6 2e-9 2.56e6] times clock
+    measure::arrival $times $clock 1.2 0.0 20.0
+} -returnCodes error -match glob -result {*20.0 us needed*}
+
+# ----------------------------------------------------------------------------
+# Stops and wakes
+# ----------------------------------------------------------------------------
+
+# Square wave from 0 to 1.2 V that starts low and toggles at each time, with
+# 1 ns edges, sampled every 2 ns.
+proc square {toggles stop} {
+    set times {}
+    set values {}
+    set steps [expr {int(round($stop / 2e-9))}]
+    set index 0
+    set level 0.0
+    set next [lindex $toggles 0]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set time [expr {$step * 2e-9}]
+        while {$next ne "" && $time >= $next + 1e-9} {
+            set level [expr {1.2 - $level}]
+            incr index
+            set next [lindex $toggles $index]
+        }
+        set value $level
+        if {$next ne "" && $time > $next} {
+            set share [expr {($time - $next) / 1e-9}]
+            set value [expr {$level + (1.2 - 2 * $level) * $share}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+# Toggle times of count periods of 400 ns from start, with the phases of
+# the given indices (0 for the first high phase) shortened to 40 ns.
+proc toggles {start count {short {}}} {
+    set result {}
+    set time $start
+    for {set phase 0} {$phase < 2 * $count} {incr phase} {
+        lappend result $time
+        set length [expr {$phase in $short ? 40e-9 : 200e-9}]
+        set time [expr {$time + $length}]
+    }
+    return $result
+}
+
+test shortest-phase-even {a 50 percent clock gives 50 percent} -body {
+    lassign [square [toggles 1e-6 25] 12e-6] times clock
+    near [measure::shortest_phase $times $clock 1.2 0.5e-6 0.5e-6 20] 50.0 0.5
+} -result 1
+
+test shortest-phase-high {a high phase cut to 40 ns of 400 gives 10 percent} -body {
+    lassign [square [toggles 1e-6 25 {4}] 12e-6] times clock
+    near [measure::shortest_phase $times $clock 1.2 0.5e-6 0.5e-6 20] 10.0 0.5
+} -result 1
+
+test shortest-phase-low {a low phase cut to 40 ns of 400 gives 10 percent} -body {
+    lassign [square [toggles 1e-6 25 {5}] 12e-6] times clock
+    near [measure::shortest_phase $times $clock 1.2 0.5e-6 0.5e-6 20] 10.0 0.5
+} -result 1
+
+test shortest-phase-orders {the shorter of two cut phases counts in either order} -body {
+    lassign [square [toggles 1e-6 25 {3 8}] 12e-6] times clock
+    set both [measure::shortest_phase $times $clock 1.2 0.5e-6 0.5e-6 20]
+    lassign [square [toggles 1e-6 25 {8 3}] 12e-6] times clock
+    list [near $both 10.0 0.5] [near [measure::shortest_phase $times $clock 1.2 0.5e-6 0.5e-6 20] 10.0 0.5]
+} -result {1 1}
+
+test shortest-phase-before-first {a short phase before the first event does not count} -body {
+    lassign [square [toggles 1e-6 25 {0}] 12e-6] times clock
+    near [measure::shortest_phase $times $clock 1.2 1.3e-6 1.3e-6 20] 50.0 0.5
+} -result 1
+
+test shortest-phase-no-wake {a clock that stops before 20 periods after the wake gives 0} -body {
+    lassign [square [toggles 1e-6 15] 12e-6] times clock
+    measure::shortest_phase $times $clock 1.2 0.5e-6 0.5e-6 20
+} -result 0.0
+
+test shortest-phase-late-wake {periods before the last wake do not stand in for it} -body {
+    lassign [square [toggles 1e-6 25] 12e-6] times clock
+    measure::shortest_phase $times $clock 1.2 0.5e-6 5e-6 20
+} -result 0.0
+
+test shortest-phase-order-of-events {a last wake before the first event is an error} -body {
+    lassign [square [toggles 1e-6 25] 12e-6] times clock
+    measure::shortest_phase $times $clock 1.2 2e-6 1e-6 20
+} -returnCodes error -match glob -result {*comes before the first event*}
+
+test shortest-phase-no-supply {a supply of zero is an error} -body {
+    lassign [square [toggles 1e-6 25] 12e-6] times clock
+    measure::shortest_phase $times $clock 0.0 0.5e-6 0.5e-6 20
+} -returnCodes error -match glob -result {*not positive*}
+
+test events-gated {an edge counts only in the named state of the other signal} -body {
+    lassign [square {1e-6 3e-6 5e-6 7e-6} 9e-6] times en
+    lassign [square {4e-6 8e-6} 9e-6] dummy stby
+    set rises [measure::events $times $en 1.2 rise $stby 0]
+    set gated [measure::events $times $en 1.2 rise $stby 1]
+    list [llength $rises] [near [lindex $rises 0] 1.0005e-6 2e-9] [llength $gated] [near [lindex $gated 0] 5.0005e-6 2e-9]
+} -result {1 1 1 1}
+
+test events-direction {a falling edge is not a rising one} -body {
+    lassign [square {1e-6 3e-6} 5e-6] times en
+    set other [lrepeat [llength $times] 0.0]
+    list [llength [measure::events $times $en 1.2 fall $other 0]] [near [lindex [measure::events $times $en 1.2 fall $other 0] 0] 3.0005e-6 2e-9]
+} -result {1 1}
+
 # ----------------------------------------------------------------------------
 # Bias settling
 # ----------------------------------------------------------------------------

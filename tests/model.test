@@ -19,6 +19,7 @@ set known {
     a5  0.1017
     kv  0.1712   kv2  -0.043  k1  2.1e-5   k2  3.2e-7   kvt  -3.1e-4  kvtt  2.4e-6
     kvx -0.034   kv2x  0.021  k1x 4.6e-5   k2x 1.1e-6   kvtx  1.3e-4  kvttx -1.9e-6
+    wake_pd 2.1e-6  wake_sb 6.3e-7
 }
 
 proc synthetic {code volts celsius} {
@@ -77,6 +78,10 @@ test frequency-bad-code {a code outside 0 to 63 is an error} -body {
 test frequency-missing-parameter {a parameter set without kvttx is an error} -body {
     fit::frequency [dict remove $known kvttx] 0 1.2 27
 } -returnCodes error -match glob -result {*kvttx is missing*}
+
+test frequency-without-wake {the frequency needs no wake times} -body {
+    expr {[fit::frequency [dict remove $known wake_pd wake_sb] 27 1.32 85] == [synthetic 27 1.32 85]}
+} -result 1
 
 # ----------------------------------------------------------------------------
 # Code terms
@@ -277,7 +282,7 @@ test fit-whole-model {every parameter comes back within 1e-6 from the bench's ow
             }
         }
     }
-    list [expr {$worst < 1e-6}] [lmap name $fit::names {near [dict get $fitted $name] [dict get $known $name] 1e-5}]
+    list [expr {$worst < 1e-6}] [lmap name $fit::frequency_names {near [dict get $fitted $name] [dict get $known $name] 1e-5}]
 } -result {1 {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
 
 # ----------------------------------------------------------------------------
@@ -309,6 +314,37 @@ test parameters-missing-name {a file without a5 is an error} -body {
     set path [makeFile [parameter_text [dict remove $known a5]] no_a5.par]
     fit::read_parameters $path
 } -returnCodes error -match glob -result {*a5 is missing*}
+
+test parameters-missing-wake-pd {a file without wake_pd is an error} -body {
+    set path [makeFile [parameter_text [dict remove $known wake_pd]] no_wake_pd.par]
+    fit::read_parameters $path
+} -returnCodes error -match glob -result {*parameter wake_pd is missing*}
+
+test parameters-missing-wake-sb {a file without wake_sb is an error} -body {
+    set path [makeFile [parameter_text [dict remove $known wake_sb]] no_wake_sb.par]
+    fit::read_parameters $path
+} -returnCodes error -match glob -result {*parameter wake_sb is missing*}
+
+test parameters-wake-zero {a wake_sb of 0 is an error} -body {
+    set path [makeFile [parameter_text [dict replace $known wake_sb 0]] wake_zero.par]
+    fit::read_parameters $path
+} -returnCodes error -match glob -result {*parameter wake_sb '0' is not a positive number*}
+
+test parameters-wake-negative {a negative wake_pd is an error} -body {
+    set path [makeFile [parameter_text [dict replace $known wake_pd -2.1e-6]] wake_negative.par]
+    fit::read_parameters $path
+} -returnCodes error -match glob -result {*parameter wake_pd '-2.1e-6' is not a positive number*}
+
+test parameters-wake-garbled {a wake_pd with a unit glued on is an error} -body {
+    set path [makeFile [string map {"wake_pd 2.1e-6" "wake_pd 2.1us"} [parameter_text $known]] wake_unit.par]
+    fit::read_parameters $path
+} -returnCodes error -match glob -result {*line 21 value '2.1us' is not a number*}
+
+test parameters-wake-not-written {a set without wake_sb is not written} -body {
+    set path [file join [temporaryDirectory] wake_unwritten.par]
+    list [catch {fit::write_parameters $path [dict remove $known wake_sb] "written by a test"} message] \
+        $message [file exists $path]
+} -result {1 {fit: parameter wake_sb is missing} 0}
 
 test parameters-garbled {a value that is not a number is an error} -body {
     set path [makeFile [string map {"c0 0.00921" "c0 0.0O921"} [parameter_text $known]] garbled.par]
@@ -391,9 +427,10 @@ module agree;
     real        vdd;
     real        temp;
     logic       en;
+    logic       stby = 1'b0;
     logic [5:0] trim;
     logic       clk;
-    bluro #(.PARAMETERS(`PARAMETER_FILE)) model (.vdd(vdd), .temp(temp), .en(en), .trim(trim), .clk(clk));
+    bluro #(.PARAMETERS(`PARAMETER_FILE)) model (.vdd(vdd), .temp(temp), .en(en), .stby(stby), .trim(trim), .clk(clk));
     task automatic check(input integer code, input real volts, input real celsius);
         realtime first;
         en = 0; trim = code; vdd = volts; temp = celsius;
@@ -470,6 +507,212 @@ test model-unit-suffix {the model stops on a value with a unit glued on} -body {
     list $status [regexp {unreadable line} $output]
 } -result {1 1}
 
+test model-missing-wake-pd {the model stops on a file without wake_pd} -body {
+    set parameter_file [makeFile [parameter_text [dict remove $known wake_pd]] model_no_wake_pd.par]
+    lassign [run_model $parameter_file {{0 1.2 27}}] status output
+    list $status [regexp {lacks parameters} $output] [regexp -line {^point } $output]
+} -result {1 1 0}
+
+test model-missing-wake-sb {the model stops on a file without wake_sb} -body {
+    set parameter_file [makeFile [parameter_text [dict remove $known wake_sb]] model_no_wake_sb.par]
+    lassign [run_model $parameter_file {{0 1.2 27}}] status output
+    list $status [regexp {lacks parameters} $output] [regexp -line {^point } $output]
+} -result {1 1 0}
+
+test model-wake-zero {the model stops on a wake_sb of 0} -body {
+    set parameter_file [makeFile [parameter_text [dict replace $known wake_sb 0]] model_wake_zero.par]
+    lassign [run_model $parameter_file {{0 1.2 27}}] status output
+    list $status [regexp {wake_pd and wake_sb must be positive} $output] [regexp -line {^point } $output]
+} -result {1 1 0}
+
+# ----------------------------------------------------------------------------
+# Stop and wake of the SystemVerilog model
+# ----------------------------------------------------------------------------
+# The model runs at code 27, 1.2 V and 27 C, and prints each clk change and
+# each mark of the stimulus with its time in ns.
+set events_top {
+`timescale 1ns / 1ps
+module events;
+    real        vdd  = 1.2;
+    real        temp = 27.0;
+    logic       en;
+    logic       stby;
+    logic [5:0] trim = 27;
+    logic       clk;
+    bluro #(.PARAMETERS(`PARAMETER_FILE)) model (.vdd(vdd), .temp(temp), .en(en), .stby(stby), .trim(trim), .clk(clk));
+    always @(clk)
+        $display("%s %.3f", clk === 1'b1 ? "rise" : clk === 1'b0 ? "fall" : "unknown", $realtime);
+    task automatic mark(input string name);
+        $display("%s %.3f", name, $realtime);
+    endtask
+    initial begin
+@STIMULUS@
+        $finish;
+    end
+endmodule}
+
+set events_file [makeFile {} events.par]
+fit::write_parameters $events_file $known "written by model.test"
+
+# Half period at code 27 in ns, as the simulator rounds it to 1 ps
+set half [expr {round(0.5e12 / [synthetic 27 1.2 27]) / 1000.0}]
+
+# The events after time 0 as {name time} pairs
+proc run_events {stimulus} {
+    set top [makeFile [string map [list @STIMULUS@ $stimulus] $::events_top] events.sv]
+    set image [file join [temporaryDirectory] events.vvp]
+    exec iverilog -g2012 -s events -o $image -DPARAMETER_FILE=\"$::events_file\" $top \
+        [file join $::here .. model bluro.sv]
+    set status [catch {exec vvp -n $image 2>@1} output]
+    file delete $image
+    if {$status} {
+        error "the model stopped: $output"
+    }
+    set events {}
+    foreach {line name time} [regexp -all -inline -line {^\s*(\w+) ([0-9.]+)$} $output] {
+        if {$time > 0} {
+            lappend events [list [string trim $name] $time]
+        }
+    }
+    if {[llength $events] == 0} {
+        error "no events in: $output"
+    }
+    return $events
+}
+
+proc position {events name} {
+    set index [lsearch -index 0 $events $name]
+    if {$index < 0} {
+        error "no event $name in $events"
+    }
+    return $index
+}
+
+proc following {events name} {
+    lrange $events [expr {[position $events $name] + 1}] end
+}
+
+proc preceding {events name} {
+    lrange $events 0 [expr {[position $events $name] - 1}]
+}
+
+proc time_of {events name} {
+    lindex $events [position $events $name] 1
+}
+
+# A time difference in ns, to the simulator's 1 ps
+proc ns {value} {
+    format %.3f [expr {round($value * 1000) / 1000.0}]
+}
+
+# Each event after a mark, with its time from the mark
+proc after_mark {events name} {
+    set from [time_of $events $name]
+    lmap event [following $events $name] {
+        list [lindex $event 0] [ns [expr {[lindex $event 1] - $from}]]
+    }
+}
+
+test wake-power-down {the first rise comes wake_pd after en rises, then whole phases} -body {
+    set events [run_events {
+        en = 0; stby = 0;
+        #1000 mark("en");
+        en = 1;
+        #2500;
+    }]
+    list [preceding $events en] [lrange [after_mark $events en] 0 2]
+} -result [list {} [list {rise 2100.000} [list fall [ns [expr {2100 + $half}]]] [list rise [ns [expr {2100 + 2 * $half}]]]]]
+
+test wake-standby {the first rise comes wake_sb after stby falls, and clk stays low in standby} -body {
+    set events [run_events {
+        en = 1; stby = 1;
+        #5000 mark("release");
+        stby = 0;
+        #1000;
+    }]
+    list [preceding $events release] [lrange [after_mark $events release] 0 1]
+} -result [list {} [list {rise 630.000} [list fall [ns [expr {630 + $half}]]]]]
+
+test wake-standby-early {stby falling 100 ns after en rises still waits wake_pd from en} -body {
+    set events [run_events {
+        en = 0; stby = 1;
+        #1000 mark("en");
+        en = 1;
+        #100 stby = 0;
+        #2200;
+    }]
+    lindex [after_mark $events en] 0
+} -result {rise 2100.000}
+
+test wake-standby-late {stby falling 2 us after en rises waits wake_sb from stby} -body {
+    set events [run_events {
+        en = 0; stby = 1;
+        #1000 en = 1;
+        #2000 mark("release");
+        stby = 0;
+        #700;
+    }]
+    list [preceding $events release] [lindex [after_mark $events release] 0]
+} -result {{} {rise 630.000}}
+
+# A stop request comes 50 ns into the third high or low phase, and the
+# release 3 us later.
+proc stop_and_release {phase stop release} {
+    run_events [string map [list @PHASE@ $phase @STOP@ $stop @RELEASE@ $release] {
+        en = 0; stby = 0;
+        #10 en = 1;
+        repeat (3) @(posedge clk);
+        @(@PHASE@ clk) #50 mark("stop");
+        @STOP@;
+        #3000 mark("release");
+        @RELEASE@;
+        #2500;
+    }]
+}
+
+test stop-stby-high-phase {stby rising in a high phase ends it whole, and clk rises wake_sb after stby falls} -body {
+    set events [stop_and_release posedge {stby = 1} {stby = 0}]
+    list [lindex [preceding $events stop] end 0] [lrange [after_mark $events stop] 0 3]
+} -result [list rise [list [list fall [ns [expr {$half - 50}]]] {release 3000.000} {rise 3630.000} \
+    [list fall [ns [expr {3630 + $half}]]]]]
+
+test stop-stby-low-phase {stby rising in a low phase stops clk at once} -body {
+    set events [stop_and_release negedge {stby = 1} {stby = 0}]
+    list [lindex [preceding $events stop] end 0] [lrange [after_mark $events stop] 0 2]
+} -result [list fall [list {release 3000.000} {rise 3630.000} [list fall [ns [expr {3630 + $half}]]]]]
+
+test stop-en-high-phase {en falling in a high phase ends it whole, and clk rises wake_pd after en rises} -body {
+    set events [stop_and_release posedge {en = 0} {en = 1}]
+    lrange [after_mark $events stop] 0 2
+} -result [list [list fall [ns [expr {$half - 50}]]] {release 3000.000} {rise 5100.000}]
+
+test stop-en-low-phase {en falling in a low phase stops clk at once} -body {
+    set events [stop_and_release negedge {en = 0} {en = 1}]
+    lrange [after_mark $events stop] 0 1
+} -result {{release 3000.000} {rise 5100.000}}
+
+test stop-withdrawn {a stop request withdrawn within the high phase leaves the clock running} -body {
+    set events [stop_and_release posedge {stby = 1; #20 stby = 0} {}]
+    lrange [after_mark $events stop] 0 2
+} -result [list [list fall [ns [expr {$half - 50}]]] [list rise [ns [expr {2 * $half - 50}]]] \
+    [list fall [ns [expr {3 * $half - 50}]]]]
+
+test stop-wake-cut {a stop request before the wake time leaves clk low} -body {
+    set events [run_events {
+        en = 0; stby = 0;
+        #1000 mark("en");
+        en = 1;
+        #1000 stby = 1;
+        #3000;
+    }]
+    after_mark $events en
+} -result {}
+
+test stop-stby-unknown {an unknown stby in a low phase gives x at once, and standby then holds clk low} -body {
+    set events [stop_and_release negedge {stby = 1'bx; #100 stby = 1} {stby = 0}]
+    lrange [after_mark $events stop] 0 3
+} -result {{unknown 0.000} {fall 100.000} {release 3100.000} {rise 3730.000}}
+
 test model-out-of-range {the model gives x with an error outside 1.08 to 1.32 V, and runs again inside} -body {
     set parameter_file [makeFile {} range.par]
     fit::write_parameters $parameter_file $known "written by model.test"
@@ -479,10 +722,11 @@ module range;
     real        vdd = 1.2;
     real        temp = 27.0;
     logic       en = 0;
+    logic       stby = 0;
     logic [5:0] trim = 27;
     logic       clk;
     integer     edges = 0;
-    bluro #(.PARAMETERS(`PARAMETER_FILE)) model (.vdd(vdd), .temp(temp), .en(en), .trim(trim), .clk(clk));
+    bluro #(.PARAMETERS(`PARAMETER_FILE)) model (.vdd(vdd), .temp(temp), .en(en), .stby(stby), .trim(trim), .clk(clk));
     always @(posedge clk) edges = edges + 1;
     initial begin
         #10 en = 1;

@@ -1,24 +1,26 @@
 # BLURO
 
-BLURO is a production-trimmed 2.56 MHz system clock for low-voltage microcontrollers, built as a hard macro on IHP SG13G2 for a 1.08 to 1.32 V core rail. A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, a cascoded NMOS tail and a cap_cmim on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. Each output is loaded by a fixed MIM capacitor, a PMOS gate capacitor and a 6-bit binary array of MIM capacitors switched to ground by NMOS, which trims the frequency. A weak-inversion beta multiplier biases the tails and their cascodes, with the drains of its pair held off the rail, so the frequency moves by about 3% per volt of supply. A mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock. In power-down a PMOS header cuts the ring's load rail, so the macro draws tens of nanoamperes.
+BLURO is a production-trimmed 2.56 MHz system clock for low-voltage microcontrollers, built as a hard macro on IHP SG13G2 for a 1.08 to 1.32 V core rail. A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, a cascoded NMOS tail and a cap_cmim on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. Each output is loaded by a fixed MIM capacitor, a PMOS gate capacitor and a 6-bit binary array of MIM capacitors switched to ground by NMOS, which trims the frequency. A weak-inversion beta multiplier biases the tails and their cascodes, with the drains of its pair held off the rail, so the frequency moves by about 3% per volt of supply. A mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock. In standby the bias keeps running while the ring and buffer stop, and the clock returns within a microsecond. In power-down a PMOS header also cuts the ring's load rail, so the macro draws tens of nanoamperes. A latch in the buffer takes every stop only while clk is low and releases the clock only once the ring runs, so the logic sees whole clock phases.
 
 ## 1 Block diagram
 
 The macro's blocks and signals are shown below.
 
 ```
-            en                         t0..t5 (trim code)
+            on, wake                   t0..t5 (trim code)
             |                               |
       +-----v------+  nbias, ncas, +--------v-----------------------------+
 vdd ->| bluro_bias |  seed         | bluro_core                           |
       | beta mult. |-------------->|  three delay cells in a ring         |
       | start-up   |               |  six output loads: fixed MIM, PMOS   |
-      +------------+               |  gate capacitor, 6-bit MIM trim      |
-            | nbias                +-------------------+------------------+
-            |                               outp, outn |
-            |                      +-------------------v------------------+
-            +--------------------->| bluro_buffer                         |--> clk
-                   en ------------>| pair, starved inverter, inverters    |
+      | wake pulse |               |  gate capacitor, 6-bit MIM trim      |
+      +------------+               |  load-rail header (pd)               |
+         | nbias  ^                +-------------------+------------------+
+         | kick   | ready                   outp, outn |
+         |        |                +-------------------v------------------+
+         +--------+--------------->| bluro_buffer                         |--> clk
+                en, stby --------->| pair, starved inverter, stop latch,  |
+                                   | mode gates (on, wake, pd)            |
                                    +--------------------------------------+
 ```
 
@@ -29,7 +31,8 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core rail, 1.08 to 1.32 V |
-| en | input | High runs the bias, ring and buffer. Low powers them down, cuts the ring's load rail and holds clk low |
+| en | input | High runs the macro. Low powers it down after the high phase in progress: the bias stops, the ring's load rail is cut and clk stays low |
+| stby | input | With en high, high puts the macro in standby after the high phase in progress: the bias runs, the ring and buffer stop and clk stays low |
 | t0 to t5 | input | Trim code, t5 the most significant bit. A higher code adds capacitance and lowers the frequency |
 | clk | output | CMOS clock, for one sg13g2_buf_4 input and 100 fF of wire |
 
@@ -129,7 +132,7 @@ The project needs these tools, which it does not build.
 | ngspice 45 | Circuit simulation, with the kit's OSDI models and ngspice's digital models in the power-down bench |
 | Magic and Netgen | Extraction and LVS of the core, run by signoff |
 | KLayout 0.30 and its Python module | Draws the core from the kit's PCells. `$PYTHON_EXE` names a Python that has the module |
-| IHP SG13G2 kit under `$PDK_ROOT` | Device models, PCells and the sg13g2 standard cells that drive en and the trim code in the benches |
+| IHP SG13G2 kit under `$PDK_ROOT` | Device models, PCells and the sg13g2 standard cells that drive en, stby and the trim code in the benches |
 | Icarus Verilog 13 | The trim FSM's bench and the search on the model |
 | Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | The trim FSM through the stock flow on the ihp-sg13g2 platform |
 | tclsh 8.6 with tcltest | Measurements, the model fit, the benches' scripts and the tests |

@@ -198,11 +198,23 @@ The cuts that stand keep every row and sample:
 With en low the six outputs sat at vdd through their loads, so the PMOS gate capacitors tunnelled and the tails' drains leaked, and the power-down current read 0.456 uA at fast, 85 C and 1.32 V (clean-clone CI run of commit 060a122). Fix: a PMOS header, 24u/0.3u in four fingers, feeds the loads from vdd, and with en low the buffer's en inverter opens it while a small NMOS pulls the rail to vss, so the outputs and the tail drains fall within a few R_L C_L. A 0.3 um header leaks about an eighth of a minimum-length one at fast and 85 C for about twice its on resistance (2.5 against 4.7 kOhm um at slow and -20 C). The power-down current then read 42.3 nA at fast and 1.8 nA at typical (enlow bench, extracted core, clean-clone CI run of commit 776ef3a). The header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical, averaged over a running schematic macro at code 0 in development runs, and leaks 9.9 nA when off at fast, 85 C and 1.32 V (operating point of the header alone). Start-up after en at slow came 1.44 us after en rose, against 2.11 us without the header, because the ring's outputs start from vss and leave it unbalanced.
 
 ### 9.2 Stop latch and standby logic stopped ngspice
-A first stop latch in the buffer (a pass-gate latch open while the ring's phase was low, with a time-out and mode gates for en and stby) and a wake pulse in the bias stopped from a third to all of the macro transients at typical on "timestep too small" at the project's solver settings (gear, reltol 1e-3, trtol 14, 3 ns maximum step). The runs were a 20 us sequence of en rising, running, a standby and a wake, up to 16 copies with en shifted by 7.1 ns each. The old buffer with the new bias ran 10 of 10, and the buffer alone with sine inputs showed the same failures. Runs of the buffer alone with a chain of inverters hung on its clock phase gave 1 failure in 32 with four inverters, 7 with eight and 16 with twelve. None of these stopped the failures: the kit's standard cells for the gates, wider gates, decoupling on vdd, KLU, trap integration, maxord 1, itl4 50, rshunt from 1e7 to 1e12, reltol 1e-4 and tighter abstol, vntol and chgtol. Two changes cut it, and neither was enough alone:
+A first stop latch in the buffer (a pass-gate latch open while the ring's phase was low, with a time-out and mode gates for en and stby) and a wake pulse in the bias stopped from a third to all of the macro transients at typical on "timestep too small" at the project's solver settings (gear, reltol 1e-3, trtol 14, 3 ns maximum step). The runs were a 20 us sequence of en rising, running, a standby and a wake, up to 16 copies with en shifted by 7.1 ns each. The buffer alone with sine inputs showed the same failures, and so did the old buffer with a chain of minimum inverters hung on its clock phase: 1 failure in 32 runs with four inverters, 7 with eight and 16 with twelve. None of these stopped the failures: the kit's standard cells for the gates, wider gates, decoupling on vdd, KLU, trap integration, maxord 1, itl4 50, rshunt from 1e7 to 1e12, gmin 1e-10, reltol 1e-4 alone, and looser or tighter abstol, vntol and chgtol.
 
-- A gate between the bias's seed latch and the ring's sink (the or of the start-up seed and the wake pulse) stopped one run in two as the seed latch flipped. With the old inverter there and the wake pulse on its own sink on the third stage's output, that failure went away.
-- A latch held by weak inverters and set and cleared by NMOS stacks failed in most runs until the clear stack put the stop request next to the latch node. With the ring's phase there, every edge shared the latch node's charge with the stack's inner node. With the request there, 16 of 16 runs passed in one set, but a set shifted by 3.3 ns lost 3 of 16, after the wake and in plain running, and one shifted by 1.7 ns at trtol 7 lost 4.
+Cause: with ngspice's debug output on, every failing run reported the node vdd as NaN before the step shrank to nothing. The accepted step before each failure was 2 to 3 ns long and held a whole chain of fast gates in the middle of their edges at once, the next Newton iteration diverged, and ngspice's OSDI interface starts the retry from the last iterate rather than from the last accepted point, so every retry began from the diverged values. In a development copy of the kit's model card, switching off the PSP gate current (swigate 0) cut the twelve-inverter chain from 16 failures in 32 to 1, which points at the gate current's evaluation at the diverged voltages. The kit itself is used unchanged. chgtol 1e-17 with reltol 1e-4 or trtol 7 also ran 32 of 32, at 3.5 to 5.6 times the CPU time, and still lost 1 macro run in 16.
 
-Two later trials on that circuit still lost runs. With the delay and time-out capacitors read by inverters, 3 of 16 runs stopped, two of them after the wake, where the slow ramp on the delay capacitor held its inverter and the gates behind it (the pulse, ready and the latch's set) in their linear region together. Schmitt triggers in place of those inverters moved the failures to other events: 4 of 32 runs stopped, after en, at the seed's release, at a stop and after a wake. The circuit that was tried stands in the notes above and is not in cir/.
+Fix: every gate that switches only at a change of mode has 2 um gates, which give edges of a few ns. The twelve-inverter chain with 2 um gates ran 32 of 32 (0.5 um gates with 50 fF on each node did as well, 1 um gates without the load lost 11). A first version of the latch and wake logic in 2 um gates ran the macro sequence 48 of 48 times in three sets shifted by 0, 1.7 and 3.3 ns, at the old CPU time, and the final circuit (with 9.3 and 9.4) ran the same 48 of 48. The clock path (the ring's phase inverter and the output nor) keeps its 0.13 um gates, as before. These were development runs on the schematic macro at typical.
 
-The standby state, the stop latch and the whole-phase row therefore stand in signoff/pending. The power-down header of 9.1, which adds no gate, ran all 16 runs of a sequence with en falling and rising again.
+### 9.3 Stop through the latch's keeper cut a high phase
+With the latch cleared by an NMOS stack on run, held rose only through its weak keeper, tens of ns after the stop request was taken. In one run of the development sequence stby rose 64 ns before a rising edge of the ring's phase, and held cut the high phase that followed to 9.5 ns. Fix: the clear stack is a PMOS stack on held itself, through a small PMOS on the starved inverter's output, so held rises only while the phase is low and within a few ns. The set stack acts on held as well, and run is an ordinary inverter of held.
+
+### 9.4 First high phase after a supply ramp
+With ready given by the seed's release and the wake delay, the first high phase after a 1 us supply ramp at typical and code 0 was 118 ns, 36.6% of the period (phases bench, development run at typical). The ramp had run the wake delay long before the seed let go, so held was set in the ring's first low phase after the seed, whose next high phase is short. Fix: the wake delay starts only once the seed is released, so kick holds the ring 0.3 us past the seed and the ring starts from kick's release, as it does on a wake from standby, where the first phases were whole.
+
+### 9.5 Control gates lift the power-down current
+With the control gates of 9.2 the power-down current at fast, 85 C and 1.32 V read 161 nA, against the project's row of 100 nA (enlow bench, schematic macro, development run). An operating point with a source on every device's supply terminal showed where it went: an NMOS with its gate high tunnels about 24 nA per um2 of gate, and every NMOS that is off with its drain high leaks about 4.7 nA through its gate-drain overlap, whatever its length, so each of the twenty or so gates adds 5 to 15 nA. Three attempts were recorded, all development runs at fast:
+
+1. Thin-oxide gates, NMOS 0.3u/2u and PMOS 0.6u/2u: 161 nA.
+2. NMOS cut to 0.15u/2u: 131 nA, since each gate keeps its overlap leakage. One of 48 macro sequences then stopped on a too small timestep.
+3. Thick-oxide sg13_hv gates of the same lengths, whose off NMOS leaks 7.5 pA and whose gates do not tunnel: 39.4 nA. But the operating point of every deck that starts the ring with en high then ended in NaN at vdd after gmin, source and transient stepping, at several codes at typical and at slow (trim bench). KLU in place of Sparse 1.3 solved some of them, KLU with rshunt 1e11 failed more, and nodesets on the latch and every control node did not help.
+
+The first design is kept, since its operating points and transients ran in every development run. The row enlow_current stands in signoff/pending with these records, and the power-down current at fast is that of the clean-clone CI run in the datasheet. A stop of the control gates' own supply in power-down, or fewer gates, are the ways left open.
