@@ -15,9 +15,11 @@ vstandby stby_in 0 0
 * amplitude was within 1% of its final value by 3.91 us at code 0 and 4.28 us
 * at code 63. Each run ends thirteen periods after 3.6 us, so the ten judged
 * periods begin after about 4.7 us at code 0 and 5.3 us at code 63.
-* A cold start at trtol 14 stopped on a timestep too small near 2.84 us in
-* one or two of 40 samples, so these runs keep ngspice's default.
-.option trtol=7
+* A cold start stopped on a timestep too small near 2.84 us in one or two
+* of 40 samples at trtol 14, and again at ngspice's default of 7 once the
+* stop latch and wake logic were in, so these runs take trtol 4 (Design
+* failures, 9.6).
+.option trtol=4
 .tran 1n {3.6u + frequency_stop} 0 3n
 
 .control

@@ -218,3 +218,6 @@ With the control gates of 9.2 the power-down current at fast, 85 C and 1.32 V re
 3. Thick-oxide sg13_hv gates of the same lengths, whose off NMOS leaks 7.5 pA and whose gates do not tunnel: 39.4 nA. But the operating point of every deck that starts the ring with en high then ended in NaN at vdd after gmin, source and transient stepping, at several codes at typical and at slow (trim bench). KLU in place of Sparse 1.3 solved some of them, KLU with rshunt 1e11 failed more, and nodesets on the latch and every control node did not help.
 
 The first design is kept, since its operating points and transients ran in every development run. The row enlow_current stands in signoff/pending with these records, and the power-down current at fast is that of the clean-clone CI run in the datasheet. A stop of the control gates' own supply in power-down, or fewer gates, are the ways left open.
+
+### 9.6 Cold start at slow stopped again
+With the stop latch and the wake logic in, two of the 40 cold mismatch runs at slow, 1.08 V and -20 C (samples 10 and 39) stopped on "timestep too small" at 2.84 and 2.90 us, as the seed let go after the supply ramp, at the trtol of 7 that those runs had kept since a first cut lost one or two samples at 14 (clean-clone CI run of commit 5d132d4). Those two samples ran through at trtol 4, at a 2 ns or a 1.5 ns maximum step, and trtol 4 ran all 40 samples through (development runs from that CI run's decks). Fix: the cold mismatch runs take trtol 4, which costs about a third more CPU time in those runs.
