@@ -169,7 +169,7 @@ foreach time [measure::column $table 0] clock [measure::column $table 1] en [mea
 write_file [file join $work standby.txt] $data
 gnuplot standby [string cat $style [subst {
 set output 'doc/standby.png'
-set title 'Standby and wake at code 0, typical, traces offset by 1.6 V ($run_name)' noenhanced
+set title 'Standby, code 0, typical, offset 1.6 V ($run_name)' noenhanced
 set xlabel 'time (us)'
 set ylabel 'voltage (V)'
 set y2label 'supply current (uA)'

@@ -503,11 +503,10 @@ coefficient, and 8.2 to 8.7 the failures met while the second cut was built.
 
 The review of the second-cut plan found S1 in the standby plan, and its runs
 on the extracted core found two cases of short clock phases at en's edges.
-V3 of the first circuit's review belongs here as well. Only V3 is fixed so
-far. The standby state and the stop latch were drawn up as schematics, and
-their first circuits stopped too many macro transients on a too small
-timestep (Design failures, 9.2), so the other three items stand in
-signoff/pending as not built.
+V3 of the first circuit's review belongs here as well. S1 and the two phase
+cases are fixed, and the phases bench covers them at every corner. V3's fix
+holds, but the control gates that the other fixes brought put the
+power-down current back over its row.
 
 .. list-table::
    :header-rows: 1
@@ -523,12 +522,13 @@ signoff/pending as not built.
        of it gate tunnelling in the six output gate capacitors and drain
        leakage in the tails, all fed from vdd through the ring's loads.
      - Moderate
-     - A PMOS header between vdd and the ring's load rail, opened by the
-       buffer's en inverter, with an NMOS that pulls the rail to vss. The
-       power-down current is 42.3 nA at fast in the clean-clone CI run of
-       commit 776ef3a, against the project's row, tightened from 1 uA to
-       100 nA. The header drops 3.4 mV at slow while the ring runs
-       (Design failures, 9.1).
+     - A PMOS header between vdd and the ring's load rail, opened once the
+       stop latch has taken en falling, with an NMOS that pulls the rail
+       to vss (Design failures, 9.1). It cut the current from 456 to
+       42.3 nA at fast, but the stop latch's and wake logic's control
+       gates put it back at 161 nA in the clean-clone CI run of commit
+       f3afc8b, over the project's row of 100 nA. Three attempts are recorded
+       (Design failures, 9.5), and the row stands in signoff/pending.
      - Row enlow_current (bench enlow) at every corner in every CI run.
    * - S1
      - Re-arming the start-up seed in standby draws a few microamperes
@@ -536,30 +536,34 @@ signoff/pending as not built.
        puts standby at typical over 4 uA, and the seed latch releases 0.5
        to 1.3 us after it is armed, which breaks the 1 us wake-up at slow.
      - Serious
-     - Not built. The plan keeps the seed and injector off in standby,
-       stops the nbias branch, and seeds the wake with a pulse from stby's
-       fall. A first circuit did so, with the pulse on a sink of its own on
-       the third stage's output, because an or gate on the seed's path
-       stopped ngspice as the seed latch flipped.
-     - Item standby in signoff/pending, with the rows standby_current
-       and standby_wake that it is to bring.
+     - The seed and injector stay off in standby, the nbias branch stops,
+       and the wake is seeded by kick, a pulse from wake's rise on a sink
+       of its own on the third stage's output. Standby draws 4.61 uA at
+       most and the wake-up from standby takes 0.76 us at most in the
+       CI run of commit f3afc8b.
+     - Rows standby_current, standby_current_typ and wake_standby (bench
+       phases) at every corner.
    * - Phase at en's fall
      - When en falls a quarter period into a high phase, clk falls at once
        and the logic sees a high phase about half its width.
      - Serious
-     - Not built. A latch in the buffer is to take a stop request only
-       while the ring's phase is low, with a time-out of 0.30 to 0.52 us
-       for a ring that gives no edge, and the header, tails and bias are
-       to follow the latch. The datasheet states the cut phase.
-     - Item whole_phase in signoff/pending, with the shortest-phase row
-       that it is to bring.
+     - A latch in the buffer takes en falling or stby rising only while
+       the ring's phase is low, with a time-out for a ring that gives no
+       edge, 0.33 to 0.51 us over the corners in development runs, and
+       the header, tails and bias follow the latch (Design failures, 9.3).
+     - Row whole_phase (bench phases, en and stby falling a quarter period
+       into a high and into a low phase) at every corner, and the planted
+       fault latch_clear_phase, which puts the latch's clear on the wrong
+       phase and is caught by that row.
    * - Phase after en's rise
      - After en rises the first high phase is about 45% of the settled
        half period, and after a supply ramp at slow and code 63 the seeded
        ring gives phases of 147, 18 and 39 ns before it pauses for 1.1 us.
      - Serious
-     - Not built. The same latch is to release clk only in a low phase
-       after the ring has left its seeded state. With the header the
-       start-up after en at slow takes 1.44 us, against 2.11 us before,
-       since the outputs start from vss.
-     - Item whole_phase in signoff/pending.
+     - The latch releases clk only in a low phase once ready shows that
+       the ring has left its seeded state, and every wake starts the ring
+       from kick's release (Design failures, 9.4). The shortest phase is
+       46.5% of the settled period in the CI run of commit f3afc8b.
+     - Row whole_phase (bench phases: en rising, a 1 us supply ramp, stby
+       falling, a stop during start-up and en falling in standby) at
+       every corner.

@@ -38,82 +38,88 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of commit 776ef3a on 2026-12-21 (`bash .ci/run` with an empty HOME, which runs `make test`). Both configurations ended SIGNOFF PASS, the four planted faults were caught and the 208 own tests passed. In `signoff run signoff/bluro.toml` the core is extracted from its layout (capacitance only) and the bias, buffer and buffer input routes are schematics with estimated wire loads, which signoff labels "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. The later commits record the parameter sets that the trim bench fitted in it and change documents, and clean-clone CI runs of two of them, commits bd779e4 and cefd121, ended SIGNOFF PASS on both configurations with the same figures and 208 own tests passed, in 11.2 minutes and 74.2 CPU minutes and in 10.9 minutes and 70.5 CPU minutes.
+The figures below come from the clean-clone CI run of commit f3afc8b on 2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending, and `signoff run signoff/bluro_core.toml` ended SIGNOFF PASS. The five planted faults were caught and the 267 own tests passed. In `signoff run signoff/bluro.toml` the core is extracted from its layout (capacitance only) and the bias, buffer and buffer input routes are schematics with estimated wire loads, which signoff labels "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the run of commit 776ef3a the frequencies fell by about 0.24% (code 4 at typical from 3.008 to 3.001 MHz) with the new parts of the bias and buffer, whose share in it was not isolated, and the start-up times at slow grew by 0.8 us, since the wake pulse now holds the ring past the seed's release (Design failures, 9.4).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| osc_typ_code4 | at least 2.56 MHz | 3.008 MHz | typical |
-| osc_typ_code59 | at most 2.56 MHz | 2.114 MHz | typical |
-| osc_swing | at least 90% | 101.4% | fast |
-| step_0_1 | 0.3 to 1.0% | 0.707 to 0.838% | slow |
-| step_31_32 | 0.3 to 1.0% | 0.704 to 0.776% | slow |
-| step_62_63 | 0.3 to 1.0% | 0.495 to 0.542% | fast |
-| search_error (the FSM's search on the fitted model) | within 0.6% | -0.091 to +0.048% | |
-| trimmed_error (transistors at the searched code) | within 1% | -0.093 to +0.066% | |
-| vt_error | within 5% | -0.50 to +0.67% | |
-| model_agreement (every run the fit did not use) | within 0.4% | -0.114 to +0.098% | |
-| range_code4, 40 samples | at least 2.56 MHz | 2.608 MHz | slow, sample 9 |
-| range_code59, 40 samples | at most 2.56 MHz | 2.504 MHz | fast, sample 8 |
+| osc_typ_code4 | at least 2.56 MHz | 3.001 MHz | typical |
+| osc_typ_code59 | at most 2.56 MHz | 2.109 MHz | typical |
+| osc_swing | at least 90% | 101.3% | fast |
+| step_0_1 | 0.3 to 1.0% | 0.720 to 0.853% | slow |
+| step_31_32 | 0.3 to 1.0% | 0.705 to 0.774% | slow |
+| step_62_63 | 0.3 to 1.0% | 0.494 to 0.541% | fast |
+| search_error (the FSM's search on the fitted model) | within 0.6% | -0.372 to -0.129% | slow |
+| trimmed_error (transistors at the searched code) | within 1% | -0.372 to -0.161% | slow |
+| vt_error | within 5% | -0.76 to +0.54% | slow |
+| model_agreement (every run the fit did not use) | within 0.4% | -0.110 to +0.086% | fast |
+| range_code4, 40 samples | at least 2.56 MHz | 2.599 MHz | slow, sample 20 |
+| range_code59, 40 samples | at most 2.56 MHz | 2.492 MHz | fast, sample 8 |
 | cold_oscillates, 40 samples | every sample | every sample | slow, 1.08 V, -20 C |
-| startup_supply | at most 10 us | 2.11 us | slow |
-| startup_enable | at most 10 us | 1.44 us | slow |
+| startup_supply | at most 10 us | 2.91 us | slow |
+| startup_enable | at most 10 us | 2.24 us | slow |
 | bias_start | at most 10 us | 2.29 us | slow |
-| duty | 45 to 55% | 49.6 to 50.4% | |
-| supply_current | at most 40 uA | 29.1 uA | typical |
-| fsm_failures, 25 cases in Icarus | none | 0 | |
+| duty | 45 to 55% | 49.7 to 50.8% | fast |
+| supply_current | at most 40 uA | 29.0 uA | typical |
+| fsm_failures, 28 cases in Icarus | none | 0 | |
 | fsm_reset_unknowns | none | 0 | |
 | flow_violations | none | 0 | |
 | flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | |
 | flow_hold_slack | at least 0 ns | 0.116 ns | |
-| drift (stretch) | within 2% | -0.41 to +0.76% | fast |
-| jitter (stretch, estimate from .noise) | at most 150 ps | 127 ps | slow |
+| drift (stretch) | within 2% | -0.39 to +0.81% | fast |
+| jitter (stretch, estimate from .noise) | at most 150 ps | 129 ps | slow |
 
 The design's own rows, in the same run, are below.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| stage_gain | at least 2.5 | 3.97 | fast |
+| stage_gain | at least 2.5 | 3.96 | fast |
 | buffer_low and buffer_high, buffer DC output | 10% and 90% of vdd | 0.007 to 99.7% | fast |
 | buffer_pair_vds | at least 0.1 V | 0.288 V | slow |
 | trim_leakage, G R_L of one trim array | at most 0.2% | 0.165% | fast |
-| bias_headroom | at least 0.1 V | 0.317 V | slow |
-| duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 48.1 to 51.8% | slow, 1.08 V, -20 C |
-| supply_coefficient_code0, kv fitted by the trim bench at 27 C | within 0.06 per volt | 0.0190 to 0.0318 per volt | fast |
-| supply_coefficient_code62 | within 0.06 per volt | 0.0100 to 0.0257 per volt | fast |
-| saturation_margin, ring tail and cascode V_DS - V_DSsat, code 63 | at least 50 mV at 1.08 V | 66.9 mV | fast, 1.08 V |
-| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.620 to 0.814% | |
-| enlow_clk | at most 10% of vdd | 0.0005% | fast |
-| enlow_current | at most 100 nA | 42.3 nA | fast |
+| bias_headroom | at least 0.1 V | 0.318 V | slow |
+| duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 48.5 to 51.5% | slow, 1.08 V, -20 C |
+| supply_coefficient_code0, kv fitted by the trim bench at 27 C | within 0.06 per volt | 0.0221 to 0.0339 per volt | fast |
+| supply_coefficient_code62 | within 0.06 per volt | 0.0130 to 0.0272 per volt | fast |
+| saturation_margin, ring tail and cascode V_DS - V_DSsat, code 63 | at least 50 mV at 1.08 V | 67.5 mV | fast, 1.08 V |
+| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.609 to 0.837% | slow |
+| enlow_clk | at most 10% of vdd | 0.0001% | fast |
+| enlow_current | at most 100 nA | 161 nA, missed and pending | fast |
+| standby_current, last 1 us of a 3 us standby | at most 8 uA | 4.61 uA | fast |
+| standby_current_typ | at most 4 uA at typical | 3.03 uA | typical |
+| wake_standby, full swing after stby falls, codes 0 and 63 | at most 1 us | 0.76 us | fast |
+| whole_phase, shortest clk phase over stops and wakes | at least 40% of the period | 46.5% | slow |
 
-Both stretch rows, drift and jitter, are met. signoff/pending lists what is not built yet: the rows of the drawn bias, buffer and macro, whose locked limits are copied but whose configurations do not exist, and the standby state and the stop at the end of a whole clock phase, whose first circuits stopped ngspice in too many runs (Design failures, 9.2). The power-down header of that work is built, and the power-down current fell from 456 to 42.3 nA at fast. The planted faults and the rows that caught them were the bias start-up injector on the wrong node (bias_start), the FSM keeping the farther code (fsm_failures), one load segment shorted in the layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the layout script (core_step_31_32 of the drawn core's configuration, which read -19.5% at typical in a development run).
+Both stretch rows, drift and jitter, are met. signoff/pending lists what is not met or not built yet. The power-down current at fast is 161 nA against the project's row of 100 nA, since the stop latch's and wake logic's gates leak through their gates and gate-drain overlaps. Three attempts are recorded in runs/enlow_current and in Design failures, 9.5, the best of them 39.4 nA with thick-oxide gates, whose operating points ngspice could not find. The rows of the drawn bias, buffer and macro have their locked limits copied, but their configurations do not exist yet. The planted faults and the rows that caught them were the bias start-up injector on the wrong node (bias_start, 19.2 us at slow), the stop latch's clear on the wrong phase of the ring (whole_phase, 1.5 to 33.6% at all three corners), the FSM keeping the farther code (fsm_failures), one load segment shorted in the layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the layout script (core_step_31_32 of the drawn core's configuration).
 
-The drawn core, with the load-rail header beside its load row, is signed off by `signoff run signoff/bluro_core.toml` in the same run, last line SIGNOFF PASS: zero DRC errors, an LVS match, and the step from code 31 to 32 of the extracted core with the schematic bias and buffer around it at 0.709 to 0.778% over the three corners. Its area is 45313 um2 (202.2 by 224.1 um). The picture below is drawn by `make layout-picture`.
+The drawn core, with the load-rail header beside its load row, is signed off by `signoff run signoff/bluro_core.toml` in the same run, last line SIGNOFF PASS: zero DRC errors, an LVS match, and the step from code 31 to 32 of the extracted core with the schematic bias and buffer around it at 0.709 to 0.776% over the three corners. Its area is 45313 um2 (202.2 by 224.1 um). The picture below is drawn by `make layout-picture`.
 
 ![Drawn core](doc/bluro_core.png)
 
-Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches, the saturation margin among them, at the crossings of process, supply, temperature, passives and rppd width on commit 351e9d7, before the header (runs/crossings.txt), and every row was met there. The closest were step_31_32 at 0.864% with ff transistors and slow passives, the saturation margin at 65.4 mV with ss transistors and fast passives at 1.08 V, and code 4 at 2.603 MHz at slow with the rppd 24 nm narrower. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets that the trim bench fitted in the CI run above, and its largest step is 0.838% from code 0 to 1 at slow. The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% on the first cut's schematic (runs/startup_reltol.txt), and that record was not run again on the second cut.
+Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches, the saturation margin among them, at the crossings of process, supply, temperature, passives and rppd width on commit 351e9d7, before the header and the stop latch (runs/crossings.txt), and every row was met there. The closest were step_31_32 at 0.864% with ff transistors and slow passives, the saturation margin at 65.4 mV with ss transistors and fast passives at 1.08 V, and code 4 at 2.603 MHz at slow with the rppd 24 nm narrower. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets that the trim bench fitted in the CI run of commit e01235a, whose transistor figures are those above, and its largest step is 0.853% from code 0 to 1 at slow. The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% on the first cut's schematic (runs/startup_reltol.txt), and that record was not run again on the second cut.
 
 ### 3.1 Simulation time
 
-The CI run above took 10.8 minutes on 8 cores and 70.1 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. The clean-clone CI run of commit 060a122 ran the same 439 transients over the same simulated time in 24.1 minutes and 153.4 CPU minutes, while a crossings run and a schematic run shared its machine at the lowest priority, so the CPU figure moves by a factor of two with the machine's load and speed. Design failures, 8.8, gives the time cuts of the second cut. The table below shows where the time went in both runs. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
+The CI run above took 25.7 minutes on 8 cores and 116.3 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. The clean-clone CI run of commit e01235a, with the same benches and circuits, took 26.3 minutes and 119.5 CPU minutes. The table below shows where the time went, against the run of commit 776ef3a before the standby work. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. The phases bench and its planted fault take a quarter of the time, the other macro transients took 9 to 30% more CPU time with the stop latch and wake logic in, and the cold mismatch runs now take trtol 4.
 
-| Part | Transients, 060a122 | Simulated (us) | CPU minutes | Transients, 776ef3a | Simulated (us) | CPU minutes |
+| Part | Transients, 776ef3a | Simulated (us) | CPU minutes | Transients, f3afc8b | Simulated (us) | CPU minutes |
 |---|---:|---:|---:|---:|---:|---:|
-| mc_range | 160 | 852 | 44.6 | 160 | 852 | 21.3 |
-| mc_cold | 80 | 772 | 29.9 | 80 | 772 | 15.1 |
-| trim | 116 | 598 | 30.8 | 116 | 598 | 14.3 |
-| startup | 12 | 396 | 17.6 | 12 | 396 | 6.5 |
-| steps | 18 | 96 | 5.0 | 18 | 96 | 2.3 |
-| enlow | 6 | 120 | 5.8 | 6 | 120 | 2.0 |
-| osc, current, duty | 14 | 74 | 4.3 | 14 | 74 | 1.5 |
-| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 3.5 | 15 | 353 | 1.5 |
-| fsm, flow | 0 | 0 | 6.8 | 0 | 0 | 2.9 |
-| core configuration (core bench, DRC, LVS) | 6 | 39 | 2.0 | 6 | 39 | 1.2 |
-| fault trim_bit5_plate | 6 | 39 | 1.9 | 6 | 39 | 0.9 |
-| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.9 | 6 | 249 | 0.4 |
-| Total | 439 | 3588 | 153.4 | 439 | 3588 | 70.1 |
+| mc_range | 160 | 852 | 21.3 | 160 | 852 | 23.3 |
+| mc_cold | 80 | 772 | 15.1 | 80 | 772 | 21.6 |
+| trim | 116 | 598 | 14.3 | 122 | 640 | 19.0 |
+| phases | | | | 12 | 388 | 14.6 |
+| startup | 12 | 396 | 6.5 | 12 | 396 | 8.4 |
+| steps | 18 | 96 | 2.3 | 18 | 96 | 2.9 |
+| enlow | 6 | 120 | 2.0 | 6 | 120 | 2.6 |
+| osc, current, duty | 14 | 74 | 1.5 | 14 | 74 | 2.2 |
+| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 1.5 | 15 | 353 | 1.9 |
+| fsm, flow | 0 | 0 | 2.9 | 0 | 0 | 2.8 |
+| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.2 | 6 | 39 | 1.3 |
+| fault latch_clear_phase | | | | 12 | 388 | 14.2 |
+| fault trim_bit5_plate | 6 | 39 | 0.9 | 6 | 39 | 1.1 |
+| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.4 | 6 | 249 | 0.6 |
+| Total | 439 | 3588 | 70.1 | 469 | 4405 | 116.3 |
 
-Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which keep trtol 7, and the trim bench runs its points one at a time.
+Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which take trtol 4 (Design failures, 9.6), and the trim bench runs its points one at a time.
 
 ## 4 Use
 
@@ -163,8 +169,8 @@ The source is kept one block to a file and one folder to a kind of source.
 | model | The real-number SystemVerilog model and its fit |
 | rtl | The trim FSM in SystemVerilog |
 | flow | The OpenROAD flow's configuration, constraints and script for the trim FSM |
-| bench | ngspice decks, the shared transient script, the FSM's testbenches, and the Tcl measurement, post-processing, trim, FSM, flow, linearity, plot, tolerance, crossings and time-table scripts |
+| bench | ngspice decks, the shared transient script, the FSM's testbenches, and the Tcl measurement, wake-up, post-processing, trim, FSM, flow, linearity, plot, tolerance, crossings and time-table scripts |
 | signoff | Sign-off configurations of the macro and of the drawn core, the locked copies of the specification's limits, and the pending list |
 | doc | Datasheet with its plots, design review table, design failure notes, the picture of the core, and the results table that `make results` writes from a sign-off run |
-| runs | Recorded results of the longer make targets |
+| runs | Recorded results of the longer make targets, and the recorded attempts of a row that stands unmet |
 | tests | Tests of the measurements, the fit and the report readers, their input cases (with the recorded model parameter sets) and the planted fault patches |

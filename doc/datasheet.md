@@ -4,24 +4,25 @@
 
 BLURO is a 2.56 MHz system clock for microcontrollers that run from a 1.08 to 1.32 V core rail. It starts from the rail without a crystal and is trimmed once at test against a 32.768 kHz reference, after which its code is stored in the microcontroller's non-volatile memory and reloaded after every reset.
 
-A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, a cascoded NMOS tail and a MIM capacitor on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. Each of the ring's six outputs carries a fixed MIM capacitor, a PMOS gate capacitor and a 6-bit binary array of MIM capacitors switched to ground by NMOS, which trims the frequency. A weak-inversion beta multiplier biases the tails and their cascodes. Its pair's drains and the tails' drains are held off the rail, so the supply moves the frequency by about 3% per volt. A mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock. The trim FSM, `bluro_trim`, is synthesised into sg13g2 standard cells. It counts clock cycles against the reference, searches the code from its top bit down, keeps the nearer of the final code and its neighbour, and latches it.
+A three-stage ring of symmetric differential delay cells sets the period. Each cell is an NMOS pair with matched rppd load resistors, a cascoded NMOS tail and a MIM capacitor on its tail node, so its delay follows the load RC and its swing follows tail current times load resistance. Each of the ring's six outputs carries a fixed MIM capacitor, a PMOS gate capacitor and a 6-bit binary array of MIM capacitors switched to ground by NMOS, which trims the frequency. A weak-inversion beta multiplier biases the tails and their cascodes. Its pair's drains and the tails' drains are held off the rail, so the supply moves the frequency by about 3% per volt. A mirror-loaded pair with a current-starved inverter turns the ring's differential output into the CMOS clock. A latch in the buffer stops and releases the clock only at the end of a whole phase, between run, a standby in which the bias keeps running, and power-down. The trim FSM, `bluro_trim`, is synthesised into sg13g2 standard cells. It counts clock cycles against the reference, searches the code from its top bit down, keeps the nearer of the final code and its neighbour, and latches it.
 
 ## 2 Block diagram
 
 The analog macro and the trim FSM connect as shown below.
 
 ```
-              en                     trim[5:0] from bluro_trim
+              on, wake               trim[5:0] from bluro_trim
               |                          |
          +----v-----+nbias, ncas+--------v-----------------------------+
  vdd --->| bias     |---------->| core: ring of 3 stages, cascoded tails|
-         | beta mult|     |     | 6 rppd loads, 3 tail MIM capacitors  |
+         | beta mult|  seed     | 6 rppd loads, 3 tail MIM capacitors  |
          | start-up |     |     | 6 loads: MIM, PMOS gate, 6-bit trim  |
+         | wake     |     |     | load-rail header, opened by pd       |
          +----------+     |     +--------------------------+-----------+
-                          |                     outp, outn |
-                          |     +--------------------------v-----------+
-                          +---->| buffer: mirror-loaded pair, starved  |--> clk
-                      en ------>| inverter, inverters; clk low if en low|
+          kick ^ ready    |                     outp, outn |
+               |          |     +--------------------------v-----------+
+               +----------+---->| buffer: mirror-loaded pair, starved  |--> clk
+                 en, stby ----->| inverter, stop latch, mode gates     |
                                 +--------------------------------------+
  reference (tester) --> bluro_trim (clocked by clk) --> trim[5:0], done, fail
 ```
@@ -33,7 +34,8 @@ The analog macro `bluro` has the pins below. Logic levels are those of the core 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | Core rail, 1.08 to 1.32 V |
-| en | input | High runs the bias, ring and buffer. Low powers them down and holds clk low |
+| en | input | High runs the macro. Low powers it down once the high phase in progress has ended, and clk stays low |
+| stby | input | With en high, high puts the macro in standby once the high phase in progress has ended: the bias runs, the ring and buffer stop and clk stays low |
 | t0 to t5 | input | Trim code, t5 the most significant bit. A higher code adds capacitance and lowers the frequency |
 | clk | output | CMOS clock for one sg13g2_buf_4 input and 100 fF of wire |
 
@@ -67,41 +69,45 @@ The process corners are those of the kit: typical (tt), slow (ss MOS with the sl
 
 ## 5 Electrical characteristics
 
-The table below gives each characteristic from transistors and from the model where each exists. The first cut's schematic column was not run again on the second cut. The transistor column comes from the clean-clone CI run of commit 776ef3a (`signoff run signoff/bluro.toml`), in which the core is extracted from its layout and the bias and buffer are schematics with estimated wire loads. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in that run, and its search and agreement rows come from the trim bench in the same run. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
+The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit f3afc8b (`signoff run signoff/bluro.toml`), in which the core is extracted from its layout and the bias and buffer are schematics with estimated wire loads. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in the CI run of commit e01235a on the same circuits, and its search and agreement rows come from the trim bench. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
 
 | Characteristic | Conditions | Limit | Transistors | Model |
 |---|---|---|---|---|
-| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 3.008 MHz | 3.008 MHz (a fitted point) |
-| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.114 MHz | 2.114 MHz |
-| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.707 to 0.838% | 0.707 to 0.838% |
-| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.704 to 0.776% | 0.620 to 0.814% |
-| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.495 to 0.542% | 0.492 to 0.571% |
-| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | -0.091 to +0.048% |
-| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | -0.093 to +0.066% | |
-| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.50 to +0.67% | |
-| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.41 to +0.76% | |
-| Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.010 to 0.032 per volt | |
-| Model against transistors, same code | every run the fit did not use | within 0.4% | | -0.114 to +0.098% |
-| Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | 2.608 MHz | |
-| Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | 2.504 MHz | |
+| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 3.001 MHz | 3.001 MHz (a fitted point) |
+| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.109 MHz | 2.109 MHz |
+| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.720 to 0.853% | 0.720 to 0.853% |
+| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.705 to 0.774% | 0.609 to 0.837% |
+| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.494 to 0.541% | 0.501 to 0.582% |
+| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | -0.372 to -0.129% |
+| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | -0.372 to -0.161% | |
+| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.76 to +0.54% | |
+| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.39 to +0.81% | |
+| Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.013 to 0.034 per volt | |
+| Model against transistors, same code | every run the fit did not use | within 0.4% | | -0.110 to +0.086% |
+| Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | 2.599 MHz | |
+| Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | 2.492 MHz | |
 | Oscillation, 40 mismatch samples, codes 0 and 63 | slow, 1.08 V, -20 C | every sample | every sample | |
-| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.11 us | |
-| Full swing after en | codes 0 and 63 | at most 10 us | 1.44 us | |
-| Duty cycle | codes 0 and 63 | 45 to 55% | 49.6 to 50.4% | |
-| Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | 48.1 to 51.8% | |
-| Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 29.1 uA | |
-| Supply current with en low | stopped on either clk edge | at most 100 nA (own limit) | 42.3 nA | |
-| clk level with en low | stopped on either clk edge | at most 10% of vdd (own limit) | 0.0005% | |
-| Tail and cascode saturation margin | code 63, 1.08 V | at least 50 mV (own limit) | 66.9 mV (schematic ring, margin bench) | |
-| Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | 127 ps | |
+| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.91 us | |
+| Full swing after en | codes 0 and 63 | at most 10 us | 2.24 us | |
+| Duty cycle | codes 0 and 63 | 45 to 55% | 49.7 to 50.8% | |
+| Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | 48.5 to 51.5% | |
+| Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 29.0 uA | |
+| Standby current, last 1 us of a 3 us standby | tt, 1.2 V, 27 C | at most 4 uA | 3.03 uA | |
+| Standby current, last 1 us of a 3 us standby | every corner | at most 8 uA | 4.61 uA | |
+| Full swing after stby falls | codes 0 and 63 | at most 1 us | 0.76 us | |
+| Shortest clk phase from a stop request to 20 periods after the next wake | code 0, and code 63 in standby | at least 40% of the period | 46.5% | |
+| Supply current with en low | stopped on either clk edge | at most 100 nA (own limit) | 161 nA, not met | |
+| clk level with en low | stopped on either clk edge | at most 10% of vdd (own limit) | 0.0001% | |
+| Tail and cascode saturation margin | code 63, 1.08 V | at least 50 mV (own limit) | 67.5 mV | |
+| Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | 129 ps | |
 
-The trimmed code was 27 at tt, 8 at slow and 53 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.032 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one, and a run of 13 periods reads up to 0.3% above the settled frequency at low codes while the off trim plates settle (Design failures, 8.7).
+The trimmed code was 27 at tt, 8 at slow and 53 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.034 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V, and misses the project's own row there (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one, and a run of 13 periods reads up to 0.3% above the settled frequency at low codes while the off trim plates settle (Design failures, 8.7).
 
 The plot below gives the model's frequency against code at 1.2 V and 27 C at the three corners (`make plots`, from runs/linearity.txt).
 
 ![Frequency against code](frequency_code.png)
 
-The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit 776ef3a.
+The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit f3afc8b.
 
 ![Trimmed frequency](trimmed_frequency.png)
 
@@ -121,13 +127,29 @@ The macro is trimmed once at test, at 1.2 V and 27 C, with the trim FSM on the s
 6. Read trim[5:0] and store the word {~trim, trim}, the complement in bits 11 to 6, in non-volatile memory.
 7. After every reset or power cycle, drive code_in with the stored word and assert load while the FSM is idle. A word whose upper half is the complement of its lower half enters the code register within one clk cycle, with done set and fail clear. An unwritten word (all ones) or any other word that does not check leaves the register at its code and sets done and fail, so the firmware can tell an untrimmed part.
 
-Start and load are ignored while a trim runs, and a reset at any time returns the FSM to idle with the typical code.
+Start and load are ignored while a trim runs, and a reset at any time returns the FSM to idle with the typical code. stby must stay low during a trim: a standby that stops the clock within a counting window spoils that window's count, and the trim then ends with fail set (the fsm bench's standby cases at three corners).
 
-## 7 Power-down
+## 7 Standby and power-down
 
-With en low the bias, ring and buffer are off, and an NMOS holds the starved inverter's output low, so clk stays low and never floats. The buffer's en inverter also opens a PMOS header, 24u/0.3u in four fingers, between vdd and the ring's load rail, and a small NMOS pulls the rail to vss, so the outputs, their gate capacitors and the tails' drains fall and stop leaking. The power-down current is largest at the fast corner, 42.3 nA in the CI run of section 5, and 1.8 nA at typical in the same run. In development runs of the schematic macro the header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical while the ring runs, which only lowers the outputs' common level, and it leaks 9.9 nA when off at fast, 85 C and 1.32 V (Design failures, 9.1).
+The macro has three states, set by en and stby as below. The currents and wake-up times are the worst over the corners in the CI run of section 5 (f3afc8b), at codes 0 and 63.
 
-clk falls as soon as en falls, so a high phase in progress is cut short, and the first high phase after en rises can be short as well. A stop at the end of a whole high phase, a release in a whole phase and a standby state with the bias running are not built yet. After en rises, full-swing output arrives within the start-up time of section 5. The trim FSM runs on clk, so it is frozen with en low, and it keeps its code register while the rail stays up.
+| en | stby | State | Bias | Ring and buffer | clk | Supply current | Wake-up to full swing |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | run | running | running | clock | 29.0 uA at typical | |
+| 1 | 1 | standby | running, nbias branch off | stopped, rail closed | low | 3.03 uA at typical, 4.61 uA at most | 0.76 us after stby falls |
+| 0 | x | power-down | off | stopped, rail open | low | 11.2 nA at typical, 161 nA at most | 2.24 us after en rises |
+
+A stop request, en falling or stby rising, is taken by a latch in the buffer only while clk is low. A request that arrives in a high phase lets that phase end, and one that arrives in a low phase stops clk before its next rising edge, so clk always ends low after a whole high phase. The latch then stops the tails and the nbias branch, and with en low it also stops the bias and opens a PMOS header, 24u/0.3u in four fingers, between vdd and the ring's load rail, while a small NMOS pulls the rail to vss. A ring that gives no edge is stopped by a time-out of 0.33 to 0.51 us over the corners (development runs of the buffer with its inputs held).
+
+On a wake, en rising or stby falling with en high, the bias's wake pulse holds the ring in a known state while nbias recharges, and the latch releases clk at the start of a low phase once the ring has left that state. After en or a supply ramp the start-up seed runs first and the pulse follows it. The first clk phases are whole, and the shortest phase from any stop request to the end of the first 20 periods after the next wake is 46.5% of the settled period over the corners, against a row of 40% (bench phases: en and stby a quarter period into a high and a low phase, en rising, a 1 us supply ramp, stby falling, a stop before the ring runs and en falling in standby). Standby and power-down currents are taken from transients, over the last 1 us of a 3 us standby and over the last 5 us with en low.
+
+The plot below shows a standby at code 0 at typical from the phases bench of the same CI run: stby rises a quarter period into a high phase, clk ends that phase and stays low, the supply current falls to the bias's, and clk returns after stby falls.
+
+![Standby](standby.png)
+
+The power-down current misses the project's own row of 100 nA at fast, 85 C and 1.32 V, where the control gates of the stop latch and the wake logic add gate and overlap leakage (Design failures, 9.5). The row stands in signoff/pending with its three recorded attempts. In development runs of the schematic macro the header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical while the ring runs, and leaks 9.9 nA when off at fast, 85 C and 1.32 V (Design failures, 9.1).
+
+The trim FSM runs on clk, so it is frozen in standby and power-down, and it keeps its code register while the rail stays up. A trim window that a standby interrupts ends with fail set (section 6).
 
 ## 8 Layout
 
@@ -135,7 +157,7 @@ The core (ring, loads, tail capacitors, trim arrays and the load-rail header) is
 
 ![Drawn core](bluro_core.png)
 
-The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit 776ef3a. A development run of `make flow` on the same logic placed 644 cells.
+The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit f3afc8b. A development run of `make flow` on the same logic placed 644 cells.
 
 ## 9 Integration views
 
@@ -148,13 +170,13 @@ The views below are delivered with the macro.
 | Real-number model | model/bluro.sv with a parameter file per corner (tests/cases/model_tt.par, model_slow.par, model_fast.par) | Simulation of the clock in the microcontroller's logic benches |
 | Trim FSM | rtl/bluro_trim.sv | Synthesis with the microcontroller's logic, or the hardened block from `make flow` (build/flow) |
 
-The model gives clk from the code, supply and temperature and holds it low while en is low. Its equation is below, with the parameters of section 5.
+The model gives clk from the code, supply and temperature, stops it at the end of a high phase when en falls or stby rises, and starts it again after the wake-up delays wake_pd (from en) and wake_sb (from stby), which the trim bench measures on transistors at each corner. Its equation is below, with the parameters of section 5.
 
 ```
 f = f0 (1 + kv dV + kv2 dV^2) (1 + k1 dT + k2 dT^2) (1 + kvt dV dT + kvtt dV dT^2) / (1 + x + a5 b5 c5 (x - c5))
 x = sum of b_i c_i over the six bits,  dV = V - 1.2,  dT = T - 27
 ```
 
-Here b_i is bit i of the code and c_i the capacitance of bit i relative to the code-0 load, and each supply and temperature coefficient k stands for k + kx x, so the law moves with the switched load. At each corner the trim bench fits f0, c0 to c5 and a5 from code 0, the six single-bit codes and code 62 at 1.2 V and 27 C, and the law at codes 0 and 62 from runs at 1.08 and 1.32 V (27 C), -20 and 85 C (1.2 V), 1.26 V with 85 C and 1.14 V with -20 C. The model's ports are real vdd and temp, en, trim[5:0] and clk. Outside 1.08 to 1.32 V or -20 to 85 C it reports an error and drives clk to x. Its first clk edge comes half a period after en rises, while the macro takes the start-up time of section 5, and a bench that needs that delay must add it.
+Here b_i is bit i of the code and c_i the capacitance of bit i relative to the code-0 load, and each supply and temperature coefficient k stands for k + kx x, so the law moves with the switched load. At each corner the trim bench fits f0, c0 to c5 and a5 from code 0, the six single-bit codes and code 62 at 1.2 V and 27 C, and the law at codes 0 and 62 from runs at 1.08 and 1.32 V (27 C), -20 and 85 C (1.2 V), 1.26 V with 85 C and 1.14 V with -20 C. The model's ports are real vdd and temp, en, stby, trim[5:0] and clk. Outside 1.08 to 1.32 V or -20 to 85 C it reports an error and drives clk to x. Its first clk edge after en comes wake_pd after en rises, the time to the first rising edge, while full swing after a supply ramp takes the start-up time of section 5.
 
 The macro has no Liberty view, because it is an analog oscillator. Its timing toward the logic is the clk period of section 5.
