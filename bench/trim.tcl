@@ -115,6 +115,21 @@ proc run_name {code vdd temp} {
     format "run_%02d_%s_%s" $code $vdd $temp
 }
 
+# Deck name.sp in the run folder: title, the corner's header at the given
+# supply and temperature, the netlist and the kit cells, then body.
+proc write_run_deck {name title vdd temp body} {
+    set handle [open [file join $::run_dir $name.sp] w]
+    puts $handle $title
+    puts $handle $::header
+    puts $handle ".temp $temp"
+    puts $handle ".param vdd=$vdd"
+    puts $handle ".include $::env(SIGNOFF_NETLIST)"
+    puts $handle ".include $::stdcells"
+    puts $handle $body
+    close $handle
+    return $name
+}
+
 # A run lasts frequency_stop, from the deck's period estimate, unless stop
 # gives its length; such a run is named apart so that both keep their logs.
 proc write_deck {code vdd temp {stop ""}} {
@@ -124,14 +139,8 @@ proc write_deck {code vdd temp {stop ""}} {
         append name _long
         set length [format %.4g $stop]
     }
-    set handle [open [file join $::run_dir $name.sp] w]
-    puts $handle "BLURO trim run of code $code at $vdd V and $temp C"
-    puts $handle $::header
-    puts $handle ".temp $temp"
-    puts $handle ".param vdd=$vdd"
-    puts $handle ".include $::env(SIGNOFF_NETLIST)"
-    puts $handle ".include $::stdcells"
-    puts $handle [string map [list @NAME@ $name @CODE@ $code @LENGTH@ $length] {
+    return [write_run_deck $name "BLURO trim run of code $code at $vdd V and $temp C" $vdd $temp \
+        [string map [list @NAME@ $name @CODE@ $code @LENGTH@ $length] {
 .include bench/macro.spice
 
 vsupply  supply  0 {vdd}
@@ -147,9 +156,7 @@ set prefix = @NAME@
 set extra  = ( )
 source bench/runs.control
 .endc
-.end}]
-    close $handle
-    return $name
+.end}]]
 }
 
 # A wake run starts from the stopped state's operating point, with no
@@ -165,14 +172,8 @@ proc write_wake_deck {name} {
     } else {
         set sources "venable  en_in   0 {vdd}\nvstandby stby_in 0 PWL(0 {vdd} $event {vdd} $edge 0)"
     }
-    set handle [open [file join $::run_dir $name.sp] w]
-    puts $handle "BLURO trim bench wake run $name at 1.2 V and 27 C"
-    puts $handle $::header
-    puts $handle ".temp 27"
-    puts $handle ".param vdd=1.2"
-    puts $handle ".include $::env(SIGNOFF_NETLIST)"
-    puts $handle ".include $::stdcells"
-    puts $handle [string map [list @NAME@ $name @SIGNAL@ $signal @SOURCES@ $sources @STOP@ $stop] {
+    return [write_run_deck $name "BLURO trim bench wake run $name at 1.2 V and 27 C" 1.2 27 \
+        [string map [list @NAME@ $name @SIGNAL@ $signal @SOURCES@ $sources @STOP@ $stop] {
 .include bench/macro.spice
 
 vsupply  supply  0 {vdd}
@@ -186,9 +187,7 @@ set prefix = @NAME@
 set extra  = ( v(@SIGNAL@) )
 source bench/runs.control
 .endc
-.end}]
-    close $handle
-    return $name
+.end}]]
 }
 
 # Seconds from the event of a wake run to clk's first rising edge
