@@ -21,7 +21,7 @@ xmn_cut     foot   on     vss    vss  sg13_lv_nmos w=4u   l=0.13u     ; opens br
 xmp_diode   pbias  pbias  vdd    vdd  sg13_lv_pmos w=10u  l=2u        ; W/L 5 for a low V_SG at slow and cold
 xmp_unit    ngate  pbias  vdd    vdd  sg13_lv_pmos w=10u  l=2u        ; matched to the diode
 xmp_bias    copy   pbias  vdd    vdd  sg13_lv_pmos w=20u  l=2u ng=2   ; two units in 10 um fingers, since one 20 um finger copies only 1.6
-xmp_copy    nbias  wakeb  copy   vdd  sg13_lv_pmos w=2u   l=0.13u     ; stops the nbias branch in standby, on the drain side so the copy ratio holds, 2u for a few mV drop
+xmp_copy    nbias  wakeb  copy   vdd  sg13_lv_pmos w=2u   l=0.13u     ; stops the nbias branch in standby, on the drain side so the copy ratio holds, wide and short for a small drop
 xmn_bias    nbias  nbias  vss    vss  sg13_lv_nmos w=8u   l=8u        ; shared mirror unit, 64 um2 for matching, W/L 1 so the tails leak little with en low
 
 * ----------------------------------------------------------------------------
