@@ -99,7 +99,7 @@ Three records come from make targets outside CI, each named with its own run. `m
 
 ### 3.1 Simulation time
 
-The CI run above took 25.7 minutes on 8 cores and 116.3 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. The clean-clone CI run of commit e01235a, with the same benches and circuits, took 26.3 minutes and 119.5 CPU minutes. The table below shows where the time went, against the run of commit 776ef3a before the standby work. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. The phases bench and its planted fault take a quarter of the time, the other macro transients took 9 to 30% more CPU time with the stop latch and wake logic in, and the cold mismatch runs now take trtol 4.
+The CI run above took 25.7 minutes on 8 cores and 116.3 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. The clean-clone CI run of commit e01235a, with the same benches and circuits, took 26.3 minutes and 119.5 CPU minutes. The clean-clone CI run of commit ecd9728, which changes only how the trim bench writes its decks (the same decks byte for byte) and a comment, gave the same figures (values.csv identical), the same verdicts, the five faults caught and 267 own tests passed, in 34.1 minutes and 157.1 CPU minutes (user 156.0 and system 1.3). Every part of that run was about a third slower on the same transients, with nothing else of the project running, so the machine's speed moves the figure, and the margin to 180 CPU minutes is small on a slower machine. The table below shows where the time went, against the run of commit 776ef3a before the standby work. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. The phases bench and its planted fault take a quarter of the time, the other macro transients took 9 to 30% more CPU time with the stop latch and wake logic in, and the cold mismatch runs now take trtol 4.
 
 | Part | Transients, 776ef3a | Simulated (us) | CPU minutes | Transients, f3afc8b | Simulated (us) | CPU minutes |
 |---|---:|---:|---:|---:|---:|---:|
