@@ -50,18 +50,22 @@ cpu-table:
 	tclsh bench/cputime.tcl $(or $(ROOT),.) $(CPU)
 
 # ----------------------------------------------------------------------------
-# Core layout, built into build/ and never committed
+# Block layouts, built into build/ and never committed
 # ----------------------------------------------------------------------------
 # The kit's PCell library writes a fixed file name in the temporary folder
-# as it loads, so each tree keeps its own, or two drawings at once collide.
-DRAW    = mkdir -p build/layout/tmp && TMPDIR=$(CURDIR)/build/layout/tmp $(PYTHON) layout/bluro_core.py build/layout/bluro_core.gds
+# as it loads, so each block and each tree keeps its own, or two drawings at
+# once collide.
+BLOCKS = $(basename $(notdir $(wildcard layout/bluro_*.py)))
+DRAW   = mkdir -p build/layout/tmp_$(1) && TMPDIR=$(CURDIR)/build/layout/tmp_$(1) $(PYTHON) layout/$(1).py build/layout/$(1).gds
 
-layout:
-	$(DRAW)
+layout: $(BLOCKS:%=layout-%)
 
-# Writes doc/bluro_core.png, the committed picture of the core
+layout-%:
+	$(call DRAW,$*)
+
+# Writes the committed picture of each block, doc/BLOCK.png
 layout-picture:
-	$(DRAW) --png doc/bluro_core.png
+	$(foreach block,$(BLOCKS),$(call DRAW,$(block)) --png doc/$(block).png &&) true
 
 # ----------------------------------------------------------------------------
 # Longer runs, recorded under runs/

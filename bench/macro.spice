@@ -55,7 +55,11 @@ xcode4  t4  in4      logic 0 sg13g2_buf_1
 xcode5  t5  in5      logic 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* clk load: one buf_4 input and 100 fF of wire
+* clk load: one buf_4 input and 100 fF of wire, the buffer on 50 fF of clock net
 * ----------------------------------------------------------------------------
+* An unloaded buf_4 output gave the fastest edge in the deck, and the
+* extracted macro's code 59 run at typical stopped on it (Design failures,
+* 10.2).
 xload   clk_out clk  logic 0 sg13g2_buf_4
 xwire   clk 0 cparasitic c=100f
+xnet    clk_out 0 cparasitic c=50f

@@ -56,7 +56,7 @@ if {[llength $coarse] != [llength $fine]} {
 file mkdir [file dirname $report]
 set handle [open $report w]
 puts $handle "Written by make startup-reltol (bench/reltol.tcl)."
-puts $handle "startup bench at $corner on the schematic, reltol 1e-3 against 1e-5, agreement within $tolerance%"
+puts $handle "startup bench at $corner with the drawn bias, core and buffer extracted, reltol 1e-3 against 1e-5, agreement within $tolerance%"
 puts $handle "each row's lines are codes 0 and 63, in that order"
 set failures 0
 foreach {row coarse_us} $coarse {fine_row fine_us} $fine {

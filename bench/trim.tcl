@@ -42,13 +42,17 @@ foreach point $law_points {
 }
 
 # -jobs N sets how many ngspice runs go at once. signoff already gives each
-# bench run a core of its own, so one at a time is the default.
+# bench run a core of its own, so one at a time is the default. -fit stops
+# after the code terms and the model's step from code 31 to 32, the short
+# fit bench.
+set fit_only 0
 while {[llength $argv] > 0} {
     set argv [lassign $argv option]
     switch -- $option {
         -jobs   {set argv [lassign $argv jobs]}
+        -fit    {set fit_only 1}
         default {
-            puts stderr "trim: unknown option $option (use -jobs N)"
+            puts stderr "trim: unknown option $option (use -jobs N or -fit)"
             exit 1
         }
     }
@@ -369,7 +373,10 @@ if {[catch {
     set origin "written by the trim bench at corner $corner (process $env(SIGNOFF_PROCESS))"
 
     # code terms and wake times at 1.2 V and 27 C
-    set wake_names [lmap name [dict keys $wake_runs] {write_wake_deck $name}]
+    set wake_names {}
+    if {!$fit_only} {
+        set wake_names [lmap name [dict keys $wake_runs] {write_wake_deck $name}]
+    }
     simulate [lmap code [list 0 {*}$single_bits {*}$pairing_codes] {list $code 1.2 27}] $wake_names
     set parameters [fit::code_terms [frequency 0] [lmap code $single_bits {frequency $code}] \
         [lmap code $pairing_codes {list $code [frequency $code]}]]
@@ -390,6 +397,9 @@ if {[catch {
     }
     figure model_step_31_32_pct [measure::step [fit::frequency $search_parameters 31 1.2 27] \
         [fit::frequency $search_parameters 32 1.2 27]]
+    if {$fit_only} {
+        exit 0
+    }
     set search_file [file join $run_dir search.par]
     fit::write_parameters $search_file $search_parameters \
         "$origin\ncode terms only, for the search at 1.2 V and 27 C"

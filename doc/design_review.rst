@@ -567,3 +567,80 @@ power-down current back over its row.
      - Row whole_phase (bench phases: en rising, a 1 us supply ramp, stby
        falling, a stop during start-up and en falling in standby) at
        every corner.
+
+10 Bias and buffer drawn
+========================
+
+The review of the whole-macro plan found W1 to W5. W1, W2, W4 and W5 concern
+the drawn bias and buffer and are fixed here, together with the planted
+fault that must move a figure of the model. W3 concerns the macro's LEF and
+belongs to the assembled macro. The runs named below are those of the
+clean-clone CI run of commit @@CI@@, with the bias, core and buffer extracted
+from their layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Once the bias fault patches the bias layout script, its rerun of
+       bias_start runs the bias bench, which probes the inner net pbias. Under
+       a layout fault signoff probes only nets labelled in the top cell, so
+       the run would error, and an error is no catch.
+     - Serious
+     - layout/bluro_bias.py labels pbias on Metal2 beside the nine ports, and
+       layout/bluro_buffer.py labels starve, drive, mirror and tail, which
+       the buffer_dc bench probes. The fault's patch changes the injector's
+       gate in the schematic and in the layout script alike, and its entries
+       rebuild with ``make layout``.
+     - The fault bias_no_startup, caught by bias_start in signoff/bluro.toml
+       (@@BIASFAULT@@) and by bias_block_start in signoff/bluro_bias.toml.
+   * - W2
+     - A buffer configuration that lists only the buffer gets no bias or
+       core, since the top level includes no leaf block, so every duty run
+       would stop.
+     - Serious
+     - The buffer's own duty deck, bench/buffer_duty.sp, includes the
+       schematic bias and core beside bench/macro.spice, as the core's step
+       deck includes the schematic bias and buffer.
+     - Row buffer_duty of signoff/bluro_buffer.toml at codes 0 and 63 and
+       every corner (@@BUFDUTY@@).
+   * - W4
+     - A planted fault aimed at a model figure of a three-corner fit bench
+       would add about 14 CPU minutes, and the new configurations and the
+       extracted blocks more, which passes the bound of 180 CPU minutes.
+     - Serious
+     - The bit-5 fault is aimed at fit_step_31_32, the model's step from
+       code 31 to 32 of a fit bench of eight runs at typical alone (``trim.tcl
+       -fit``), and the latch fault at whole_phase_typ, the phases bench at
+       typical alone. Each such row gives its reason. The README's CPU table
+       is redone from the CI run.
+     - The CI run's CPU minutes and wall time in the README (@@CPU@@).
+   * - W5
+     - Signoff compares every locked file, so a locked file not yet copied
+       fails the lock check, and once copied its rows run nowhere until their
+       configuration exists.
+     - Serious
+     - Each locked file is copied unchanged when it appears, and its rows
+       stand in signoff/pending as not built until the configuration that
+       includes it exists. ``make test`` runs every configuration in
+       signoff/, now bluro, bluro_bias, bluro_buffer and bluro_core.
+     - The lock check of every configuration and the pending list that CI
+       prints, which holds the macro's two rows as not built.
+   * - Fault on a model figure
+     - The specification asks that one of the two circuit faults move a
+       figure of the model. Since the time cuts the bit-5 plate fault had
+       been caught by the drawn core's step bench, a transistor figure, so
+       no circuit fault reached the model.
+     - Serious
+     - The bit-5 fault also runs in signoff/bluro.toml against
+       fit_step_31_32. Its fit bench reruns a ring that has not settled
+       fourteen periods long (Design failures, 7.2), and the model's step
+       then reads far below its window. It stays on the drawn core's step
+       bench as well.
+     - fit_step_31_32 under the fault (@@FITFAULT@@).

@@ -1,0 +1,30 @@
+BLURO clock duty cycle at codes 0 and 63 with the extracted buffer
+* ============================================================================
+* buffer_duty.sp  drawn buffer between schematic bias and core, codes 0 and 63
+* ============================================================================
+
+* Only the buffer is drawn in this deck's configuration, so the bias and core
+* come in as schematics.
+.include bench/macro.spice
+.include cir/bluro_bias.spice
+.include cir/bluro_core.spice
+
+vsupply supply 0 {vdd}
+vlogic  logic  0 {vdd}
+venable en_in  0 {vdd}
+vstandby stby_in 0 0
+
+* Ring started unbalanced to save settling; post.tcl counts a run only once
+* the ring amplitude has settled.
+.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
+
+.tran 1n {frequency_stop} 0 3n
+
+.control
+set codes  = ( 0 63 )
+set prefix = code
+set extra  = (  )
+source bench/runs.control
+.endc
+
+.end

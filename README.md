@@ -127,17 +127,17 @@ Two commands run everything on a machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make run` | Draws the core, then simulates the whole macro at typical (1.2 V, 27 C) and prints the frequency at codes 4 and 59 and the supply current |
-| `make test` | What CI runs: draws the core, runs `signoff run` whole on every configuration in signoff/ (bluro.toml and bluro_core.toml), prints the open items in signoff/pending, then runs the project's own tests, ending with a line `N passed, N failed` |
+| `make run` | Draws the bias, core and buffer, then simulates the whole macro at typical (1.2 V, 27 C) and prints the frequency at codes 4 and 59 and the supply current |
+| `make test` | What CI runs: draws the three blocks, runs `signoff run` whole on every configuration in signoff/ (bluro.toml, bluro_bias.toml, bluro_buffer.toml and bluro_core.toml), prints the open items in signoff/pending, then runs the project's own tests, ending with a line `N passed, N failed` |
 
 The project needs these tools, which it does not build.
 
 | Tool | Use |
 |---|---|
-| `signoff` | The project's sign-off. It simulates every bench at the typical, slow and fast corners and with fixed-seed mismatch, runs DRC, LVS and extraction on the drawn core, and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending |
+| `signoff` | The project's sign-off. It simulates every bench at the typical, slow and fast corners and with fixed-seed mismatch, runs DRC, LVS and extraction on the drawn blocks, and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending |
 | ngspice 45 | Circuit simulation, with the kit's OSDI models and ngspice's digital models in the power-down bench |
-| Magic and Netgen | Extraction and LVS of the core, run by signoff |
-| KLayout 0.30 and its Python module | Draws the core from the kit's PCells. `$PYTHON_EXE` names a Python that has the module |
+| Magic and Netgen | Extraction and LVS of the drawn blocks, run by signoff |
+| KLayout 0.30 and its Python module | Draws the blocks from the kit's PCells. `$PYTHON_EXE` names a Python that has the module |
 | IHP SG13G2 kit under `$PDK_ROOT` | Device models, PCells and the sg13g2 standard cells that drive en, stby and the trim code in the benches |
 | Icarus Verilog 13 | The trim FSM's bench and the search on the model |
 | Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | The trim FSM through the stock flow on the ihp-sg13g2 platform |
@@ -147,8 +147,8 @@ The project needs these tools, which it does not build.
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws the core into build/layout/bluro_core.gds, which is never committed |
-| `make layout-picture` | Draws the core and writes its picture, doc/bluro_core.png |
+| `make layout` | Draws the bias, core and buffer into build/layout/BLOCK.gds, which is never committed. `make layout-BLOCK` draws one |
+| `make layout-picture` | Draws each block and writes its picture, doc/BLOCK.png |
 | `make crossings` | Runs the block benches at the crossings of process, supply, temperature, passives and rppd width, and writes runs/crossings.txt |
 | `make startup-reltol` | Compares start-up times at reltol 1e-3 and 1e-5, and writes runs/startup_reltol.txt |
 | `make results` | Copies the table of the last `signoff run signoff/bluro.toml` into doc/results.md |
@@ -165,12 +165,12 @@ The source is kept one block to a file and one folder to a kind of source.
 | Folder | Contents |
 |---|---|
 | cir | SPICE subcircuits: bias, delay cell and ring, trim array, output load, core, buffer and the top level |
-| layout | The script that draws the core from the kit's PCells |
+| layout | The scripts that draw the bias, core and buffer from the kit's PCells, one a block |
 | model | The real-number SystemVerilog model and its fit |
 | rtl | The trim FSM in SystemVerilog |
 | flow | The OpenROAD flow's configuration, constraints and script for the trim FSM |
 | bench | ngspice decks, the shared transient script, the FSM's testbenches, and the Tcl measurement, wake-up, post-processing, trim, FSM, flow, linearity, plot, tolerance, crossings and time-table scripts |
-| signoff | Sign-off configurations of the macro and of the drawn core, the locked copies of the specification's limits, and the pending list |
-| doc | Datasheet with its plots, design review table, design failure notes, the picture of the core, and the results table that `make results` writes from a sign-off run |
+| signoff | Sign-off configurations of the macro and of the drawn bias, core and buffer, the locked copies of the specification's limits, and the pending list |
+| doc | Datasheet with its plots, design review table, design failure notes, the pictures of the drawn blocks, and the results table that `make results` writes from a sign-off run |
 | runs | Recorded results of the longer make targets, and the recorded attempts of a row that stands unmet |
 | tests | Tests of the measurements, the fit and the report readers, their input cases (with the recorded model parameter sets) and the planted fault patches |

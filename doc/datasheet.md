@@ -166,7 +166,7 @@ The views below are delivered with the macro.
 | View | File | Use |
 |---|---|---|
 | Transistor netlist | cir/bluro.spice with cir/bluro_bias.spice, cir/bluro_core.spice, cir/bluro_buffer.spice and their leaf files | Simulation of the whole macro |
-| Core layout | build/layout/bluro_core.gds, written by `make layout` | Placement of the core, and its extraction by sign-off |
+| Block layouts | build/layout/bluro_bias.gds, bluro_core.gds and bluro_buffer.gds, written by `make layout` | Placement of the three blocks, and their extraction by sign-off |
 | Real-number model | model/bluro.sv with a parameter file per corner (tests/cases/model_tt.par, model_slow.par, model_fast.par) | Simulation of the clock in the microcontroller's logic benches |
 | Trim FSM | rtl/bluro_trim.sv | Synthesis with the microcontroller's logic, or the hardened block from `make flow` (build/flow) |
 

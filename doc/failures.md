@@ -221,3 +221,17 @@ The first design is kept, since its operating points and transients ran in every
 
 ### 9.6 Cold start at slow stopped again
 With the stop latch and the wake logic in, two of the 40 cold mismatch runs at slow, 1.08 V and -20 C (samples 10 and 39) stopped on "timestep too small" at 2.84 and 2.90 us, as the seed let go after the supply ramp, at the trtol of 7 that those runs had kept since a first cut lost one or two samples at 14 (clean-clone CI run of commit 5d132d4). Those two samples ran through at trtol 4, at a 2 ns or a 1.5 ns maximum step, and trtol 4 ran all 40 samples through (development runs from that CI run's decks). Fix: the cold mismatch runs take trtol 4, which costs about a third more CPU time in those runs.
+
+## 10 Bias and buffer drawn
+
+### 10.1 Shorted dummy transistors stopped the operating point
+The first drawings of the bias and the buffer ended each matched row in dummy transistors with gate, source, drain and bulk on vss or on vdd, and Magic extracted each as such a device. With the extracted bias in the macro, the operating point of the osc deck at slow (with its ring outputs set by .ic) no longer converged by dynamic gmin stepping. True gmin stepping failed as well, and source stepping completed it after about 1,600 more Newton iterations a run, so a run took 11,714 iterations in place of 8,991 for the same transient and 30.2 s of CPU time in place of 19.5 s (median of three development runs each). In a development run of every row of signoff/bluro.toml, 70 of the 80 range mismatch runs and 39 of the 123 trim runs needed source stepping. In the buffer's duty deck at slow and code 63 every stepping failed and the run stopped ("Transient op failed"). Removing only the shorted transistors from the extracted netlist let dynamic gmin stepping converge in all three decks. Setting their junction areas to zero did not, nor did removing any one of them alone, and nodesets on the seed and stop latches did not help. Fix: the dummies are drawn as gate poly over field oxide beside the end fingers, so no device is extracted, and the bias's rows and the buffer's pair and mirror keep their poly pattern at the ends. This removed the stopped run but not the knife edge. With the new buffer the duty deck's operating points at typical and slow still converged only by source stepping, which put the stop latch in its other valid state at the start (clk high at 0 s), while the old netlist without the four transistors converged by dynamic gmin stepping, and either change alone to the new netlist's junction areas or device order did not (development runs). The operating point of a deck that sets only the ring's outputs has several valid states of the latches and the bias loop, so how ngspice reaches it, and in how many iterations, follows small changes of the netlist. Every row is judged on its own run, and the CPU time of the CI run below includes the source stepping that its decks took.
+
+### 10.2 A clock edge stopped the extracted macro at typical
+With all three blocks extracted, the osc deck at typical stopped at code 59 on "timestep too small" 71 ns into the run, with vdd NaN. In the last accepted 3 ns step starve was falling and ringb rising through its 0.13 um inverter, and the next step held ringb, the output nor, the kit's buf_4 and its unloaded output in their edges at once, the hazard of 9.2. The same deck with the ring's initial offset shifted in 64 steps of 0.41 mV stopped only unshifted, and with the schematic buffer none of 24 shifted decks stopped. In the development run of every row it was the only one of about 470 transients to stop. Fix: bench/macro.spice loads the buf_4 output with 50 fF of clock net, so its edge is that of a loaded clock buffer and no longer the fastest in the deck. The deck then ran, and so did 32 of 32 shifted decks. This makes such a stop rarer but cannot rule it out, and a stopped run fails its row in CI.
+
+### 10.3 Clock-path wiring raised the duty cycle
+The first drawing of the buffer put the latch transistors on starve and ringb (xpclr_r and xnset_r) in the upper row, so starve carried 12.9 fF of wiring and ringb 11.4 fF, and the duty cycle with the extracted buffer read 51.85 to 54.09% over codes 0 and 63 and the three corners, against 49.8 to 50.6% with the schematic buffer (development runs of bench/buffer_duty.sp). Fix: both transistors sit beside the clock gates, which cut the two wires to 5.5 and 4.3 fF and the duty cycle to 50.45 to 51.46% in the same runs.
+
+### 10.4 Time of a macro transient with the blocks extracted
+The osc bench at typical (codes 4 and 59) took 27.95 s of CPU time with only the core extracted, 23.3 s with the bias extracted as well and 24.95 s with all three blocks extracted, each the median of three development runs of the final drawings. With only the core extracted both operating points needed source stepping, which cost the difference, and with the drawn bias they converged by dynamic gmin stepping (10.1). Before the dummies were drawn as poly, the same bench at slow took 19.5, 30.2 and 33.8 s, and there the extracted bias was the case that needed source stepping.
