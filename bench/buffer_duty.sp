@@ -16,7 +16,10 @@ vstandby stby_in 0 0
 
 * Ring started unbalanced to save settling; post.tcl counts a run only once
 * the ring amplitude has settled.
-.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
+* The stop latch and the seed latch start in their run states, which an
+* operating point that sets only the ring's outputs reaches slowly or not
+* at all (Design failures, 10.5).
+.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33} v(xdut.xbuffer.held)=0 v(xdut.xbias.run)={vdd}
 
 .tran 1n {frequency_stop} 0 3n
 

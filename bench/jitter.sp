@@ -36,7 +36,7 @@ vsupply  supply 0 {macro_on * vdd}
 vlogic   logic  0 {macro_on * vdd}
 venable  en_in  0 {macro_on * vdd}
 vstandby stby_in 0 0
-.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
+.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33} v(xdut.xbuffer.held)=0 v(xdut.xbias.run)={vdd}
 
 .control
 set wr_singlescale

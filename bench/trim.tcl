@@ -151,7 +151,7 @@ vsupply  supply  0 {vdd}
 vlogic   logic   0 {vdd}
 venable  en_in   0 {vdd}
 vstandby stby_in 0 0
-.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33}
+.ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33} v(xdut.xbuffer.held)=0 v(xdut.xbias.run)={vdd}
 .tran 1n @LENGTH@ 0 3n
 
 .control

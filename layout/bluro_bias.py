@@ -388,7 +388,8 @@ for tracks, heights in ((lower, LOWER_Y), (upper, UPPER_Y)):
 
 for net in ('on', 'wake'):
     label('Metal2', net, min(lower[net]), LOWER_Y[net])
-for net in ('vdd', 'vss', 'nbias', 'ncas', 'seed', 'kick', 'ready', 'pbias'):
+# ports, then the inner nets that benches probe or set
+for net in ('vdd', 'vss', 'nbias', 'ncas', 'seed', 'kick', 'ready', 'pbias', 'run'):
     label('Metal2', net, min(upper[net]), UPPER_Y[net])
 
 # ----------------------------------------------------------------------------

@@ -215,9 +215,10 @@ UPPER_TRACKS = {'stby': 0, 'go': 0, 'en': 1, 'timer': 1, 'clrp': 1, 'wake': 2, '
                 'timeb': 3, 'on': 4, 'request': 4, 'sets1': 4, 'ready': 5, 'stbyb': 6,
                 'held': 6, 'wakeb': 7, 'gob': 8, 'run': 8}
 
-# ports at the left edge, apart from clk at the right end of its clock gates
+# ports at the left edge, apart from clk at the right end of its clock gates,
+# and the inner nets that benches probe or set
 LEFT_PORTS  = {'lower': ['inp', 'inn', 'nbias', 'kick'], 'upper': ['en', 'stby', 'ready', 'on', 'pd', 'wake']}
-INNER_NETS  = ['starve', 'drive', 'mirror', 'tail']
+INNER_NETS  = ['starve', 'drive', 'mirror', 'tail', 'held']
 
 # vertical plan from the lower vss rail up
 VSS_LOW   = 0.0

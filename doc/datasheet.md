@@ -153,9 +153,19 @@ The trim FSM runs on clk, so it is frozen in standby and power-down, and it keep
 
 ## 8 Layout
 
-The core (ring, loads, tail capacitors, trim arrays and the load-rail header) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 202.2 by 224.1 um (45313 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, and each pair is drawn as interdigitated halves. Each stage's cascode sits directly over its own tail, with the short node between them in Metal1. The six output loads are identical columns in one orientation, each under its output, holding its fixed MIM, its trim array and its PMOS gate capacitor in an n-well of its own tied to that output. Sign-off of the drawn core shows zero DRC errors and an LVS match. The bias and buffer are not drawn yet and are simulated as schematics with estimated wire loads.
+The core (ring, loads, tail capacitors, trim arrays and the load-rail header) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 202.2 by 224.1 um (45313 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, and each pair is drawn as interdigitated halves. Each stage's cascode sits directly over its own tail, with the short node between them in Metal1. The six output loads are identical columns in one orientation, each under its output, holding its fixed MIM, its trim array and its PMOS gate capacitor in an n-well of its own tied to that output. Sign-off of the drawn core shows zero DRC errors and an LVS match.
 
 ![Drawn core](bluro_core.png)
+
+The bias is drawn by layout/bluro_bias.py as one row of devices, 274.4 by 89.1 um (24454 um2). The beta multiplier's unit sits at the centre of the K device's sixteen fingers, which are split into two-finger pieces with a substrate tap inside each half, and the PMOS mirror and its copies (diode, unit, nbias copy and cascode-gate copies) form one interdigitated row. The resistor R_B is ten straight pieces in series with a dummy on each side, and each rppd's pieces are shortened to make up for their end resistance, so that the series sum at typical is within 0.01% of the schematic's. The row ends carry dummy gate poly with no diffusion under it, because shorted dummy transistors upset ngspice's operating point with the kit's models (Design failures, 10.1).
+
+![Drawn bias](bluro_bias.png)
+
+The buffer is drawn by layout/bluro_buffer.py in two rows of transistor pairs that share the vdd rail, 66.4 by 70.8 um (4702 um2), with the time-out's MIM and rppd above. The comparator is at the left end, its input pair in the order A B B A and its mirror as A A B B B B A A, each between dummy gate poly, and the clock gates are to its right, so the comparator's high-impedance nodes share no wiring span with ringb or clk. The stop latch's two transistors on starve and ringb sit beside the clock gates to keep those nodes light (Design failures, 10.3).
+
+![Drawn buffer](bluro_buffer.png)
+
+Each block has its own sign-off configuration (signoff/bluro_bias.toml, signoff/bluro_buffer.toml and signoff/bluro_core.toml), which runs DRC, LVS and extraction and one row on that block. Every block labels its ports and the inner nets that the benches probe on Metal2. The wiring between the blocks is still an estimate, the 10 fF on each buffer input in cir/bluro.spice.
 
 The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit f3afc8b. A development run of `make flow` on the same logic placed 644 cells.
 

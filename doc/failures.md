@@ -235,3 +235,6 @@ The first drawing of the buffer put the latch transistors on starve and ringb (x
 
 ### 10.4 Time of a macro transient with the blocks extracted
 The osc bench at typical (codes 4 and 59) took 27.95 s of CPU time with only the core extracted, 23.3 s with the bias extracted as well and 24.95 s with all three blocks extracted, each the median of three development runs of the final drawings. With only the core extracted both operating points needed source stepping, which cost the difference, and with the drawn bias they converged by dynamic gmin stepping (10.1). Before the dummies were drawn as poly, the same bench at slow took 19.5, 30.2 and 33.8 s, and there the extracted bias was the case that needed source stepping.
+
+### 10.5 The latches slowed the operating point
+Drawing the dummies as poly left the operating point on its knife edge (10.1). In the clean-clone CI run of commit 664ed16, 40 of the 80 range mismatch runs and 54 of the 117 trim runs reached their operating points only by source stepping, which took about 3,000 more Newton iterations a run (12,260 in place of 8,945 in one sample at fast). That run took 177.9 CPU minutes, just within the bound. The decks set only the ring's outputs, and the stop latch and the seed latch each have two valid states there. Setting the stop latch's node held in its run state alone let one such sample converge by dynamic gmin stepping, but not the osc deck at fast. Setting both held (0 V) and the seed latch's node run (vdd) let every deck tried converge by dynamic gmin stepping: the osc deck at the three corners, the buffer's duty deck at the three corners and the core's step deck at slow (development runs). Three samples reached through a fixed gmin ladder in place of source stepping gave the same frequencies to six digits, so the path to the operating point does not move the figures. Fix: every deck that starts the ring from .ic also sets held and run in their run states, which is the state of a running macro, and the two nets are labelled on Metal2 in the drawn buffer and bias so that a layout fault can still set them.
