@@ -575,7 +575,7 @@ The review of the whole-macro plan found W1 to W5. W1, W2, W4 and W5 concern
 the drawn bias and buffer and are fixed here, together with the planted
 fault that must move a figure of the model. W3 concerns the macro's LEF and
 belongs to the assembled macro. The runs named below are those of the
-clean-clone CI run of commit @@CI@@, with the bias, core and buffer extracted
+clean-clone CI run of commit d77a641, with the bias, core and buffer extracted
 from their layouts.
 
 .. list-table::
@@ -593,13 +593,19 @@ from their layouts.
        a layout fault signoff probes only nets labelled in the top cell, so
        the run would error, and an error is no catch.
      - Serious
-     - layout/bluro_bias.py labels pbias on Metal2 beside the nine ports, and
-       layout/bluro_buffer.py labels starve, drive, mirror and tail, which
-       the buffer_dc bench probes. The fault's patch changes the injector's
-       gate in the schematic and in the layout script alike, and its entries
-       rebuild with ``make layout``.
+     - layout/bluro_bias.py labels pbias and run on Metal2 beside the nine
+       ports, and layout/bluro_buffer.py labels starve, drive, mirror, tail
+       and held, which the benches probe or set. The fault's patch changes
+       the injector's gate in the schematic and in the layout script alike,
+       and its entries rebuild with ``make layout``. The latch fault was
+       met by the same case once the buffer was drawn: in the CI run of
+       commit 664ed16 it patched only the schematic and went uncaught, so it
+       now patches the buffer layout script as well (Design failures,
+       10.5).
      - The fault bias_no_startup, caught by bias_start in signoff/bluro.toml
-       (@@BIASFAULT@@) and by bias_block_start in signoff/bluro_bias.toml.
+       (20.3 us at slow) and by bias_block_start in signoff/bluro_bias.toml
+       (20.3 us), and the fault latch_clear_phase, caught by
+       whole_phase_typ (2.1%).
    * - W2
      - A buffer configuration that lists only the buffer gets no bias or
        core, since the top level includes no leaf block, so every duty run
@@ -609,7 +615,7 @@ from their layouts.
        schematic bias and core beside bench/macro.spice, as the core's step
        deck includes the schematic bias and buffer.
      - Row buffer_duty of signoff/bluro_buffer.toml at codes 0 and 63 and
-       every corner (@@BUFDUTY@@).
+       every corner (50.5 to 51.5%).
    * - W4
      - A planted fault aimed at a model figure of a three-corner fit bench
        would add about 14 CPU minutes, and the new configurations and the
@@ -620,7 +626,8 @@ from their layouts.
        -fit``), and the latch fault at whole_phase_typ, the phases bench at
        typical alone. Each such row gives its reason. The README's CPU table
        is redone from the CI run.
-     - The CI run's CPU minutes and wall time in the README (@@CPU@@).
+     - The CI run's CPU minutes and wall time in the README, 150.6 CPU
+       minutes and 29.7 minutes, 16% under the bound rather than 20%.
    * - W5
      - Signoff compares every locked file, so a locked file not yet copied
        fails the lock check, and once copied its rows run nowhere until their
@@ -643,4 +650,4 @@ from their layouts.
        fourteen periods long (Design failures, 7.2), and the model's step
        then reads far below its window. It stays on the drawn core's step
        bench as well.
-     - fit_step_31_32 under the fault (@@FITFAULT@@).
+     - fit_step_31_32 under the fault (-19.5% at typical, against the fault-free 0.739%).

@@ -38,34 +38,34 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of commit f3afc8b on 2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending, and `signoff run signoff/bluro_core.toml` ended SIGNOFF PASS. The five planted faults were caught and the 267 own tests passed. In `signoff run signoff/bluro.toml` the core is extracted from its layout (capacitance only) and the bias, buffer and buffer input routes are schematics with estimated wire loads, which signoff labels "on the schematic". Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the run of commit 776ef3a the frequencies fell by about 0.24% (code 4 at typical from 3.008 to 3.001 MHz) with the new parts of the bias and buffer, whose share in it was not isolated, and the start-up times at slow grew by 0.8 us, since the wake pulse now holds the ring past the seed's release (Design failures, 9.4).
+The figures below come from the clean-clone CI run of commit d77a641 on 2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The seven planted faults were caught and the 267 own tests passed. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| osc_typ_code4 | at least 2.56 MHz | 3.001 MHz | typical |
-| osc_typ_code59 | at most 2.56 MHz | 2.109 MHz | typical |
+| osc_typ_code4 | at least 2.56 MHz | 2.994 MHz | typical |
+| osc_typ_code59 | at most 2.56 MHz | 2.106 MHz | typical |
 | osc_swing | at least 90% | 101.3% | fast |
-| step_0_1 | 0.3 to 1.0% | 0.720 to 0.853% | slow |
-| step_31_32 | 0.3 to 1.0% | 0.705 to 0.774% | slow |
-| step_62_63 | 0.3 to 1.0% | 0.494 to 0.541% | fast |
-| search_error (the FSM's search on the fitted model) | within 0.6% | -0.372 to -0.129% | slow |
-| trimmed_error (transistors at the searched code) | within 1% | -0.372 to -0.161% | slow |
-| vt_error | within 5% | -0.76 to +0.54% | slow |
-| model_agreement (every run the fit did not use) | within 0.4% | -0.110 to +0.086% | fast |
-| range_code4, 40 samples | at least 2.56 MHz | 2.599 MHz | slow, sample 20 |
-| range_code59, 40 samples | at most 2.56 MHz | 2.492 MHz | fast, sample 8 |
+| step_0_1 | 0.3 to 1.0% | 0.716 to 0.865% | slow |
+| step_31_32 | 0.3 to 1.0% | 0.704 to 0.774% | slow |
+| step_62_63 | 0.3 to 1.0% | 0.494 to 0.541% | slow |
+| search_error (the FSM's search on the fitted model) | within 0.6% | -0.312 to +0.223% | typical |
+| trimmed_error (transistors at the searched code) | within 1% | -0.339 to +0.245% | typical |
+| vt_error | within 5% | -0.71 to +0.93% | fast |
+| model_agreement (every run the fit did not use) | within 0.4% | -0.107 to +0.064% | fast |
+| range_code4, 40 samples | at least 2.56 MHz | 2.599 MHz | slow, sample 30 |
+| range_code59, 40 samples | at most 2.56 MHz | 2.494 MHz | fast, sample 38 |
 | cold_oscillates, 40 samples | every sample | every sample | slow, 1.08 V, -20 C |
-| startup_supply | at most 10 us | 2.91 us | slow |
-| startup_enable | at most 10 us | 2.24 us | slow |
-| bias_start | at most 10 us | 2.29 us | slow |
-| duty | 45 to 55% | 49.7 to 50.8% | fast |
+| startup_supply | at most 10 us | 2.83 us | slow |
+| startup_enable | at most 10 us | 2.18 us | slow |
+| bias_start | at most 10 us | 2.25 us | slow |
+| duty | 45 to 55% | 50.5 to 51.6% | fast |
 | supply_current | at most 40 uA | 29.0 uA | typical |
 | fsm_failures, 28 cases in Icarus | none | 0 | |
 | fsm_reset_unknowns | none | 0 | |
 | flow_violations | none | 0 | |
 | flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | |
 | flow_hold_slack | at least 0 ns | 0.116 ns | |
-| drift (stretch) | within 2% | -0.39 to +0.81% | fast |
+| drift (stretch) | within 2% | -0.39 to +0.83% | fast |
 | jitter (stretch, estimate from .noise) | at most 150 ps | 129 ps | slow |
 
 The design's own rows, in the same run, are below.
@@ -74,52 +74,67 @@ The design's own rows, in the same run, are below.
 |---|---|---|---|
 | stage_gain | at least 2.5 | 3.96 | fast |
 | buffer_low and buffer_high, buffer DC output | 10% and 90% of vdd | 0.007 to 99.7% | fast |
-| buffer_pair_vds | at least 0.1 V | 0.288 V | slow |
+| buffer_pair_vds | at least 0.1 V | 0.294 V | slow |
 | trim_leakage, G R_L of one trim array | at most 0.2% | 0.165% | fast |
 | bias_headroom | at least 0.1 V | 0.318 V | slow |
-| duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 48.5 to 51.5% | slow, 1.08 V, -20 C |
-| supply_coefficient_code0, kv fitted by the trim bench at 27 C | within 0.06 per volt | 0.0221 to 0.0339 per volt | fast |
+| duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 48.5 to 53.1% | slow, 1.08 V, -20 C |
+| supply_coefficient_code0, kv fitted by the trim bench at 27 C | within 0.06 per volt | 0.0218 to 0.0336 per volt | fast |
 | supply_coefficient_code62 | within 0.06 per volt | 0.0130 to 0.0272 per volt | fast |
 | saturation_margin, ring tail and cascode V_DS - V_DSsat, code 63 | at least 50 mV at 1.08 V | 67.5 mV | fast, 1.08 V |
-| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.609 to 0.837% | slow |
+| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.622 to 0.810% | slow |
+| fit_step_31_32, from the fit bench's code terms, the bit-5 fault's target | 0.3 to 1.0% at typical | 0.739% | typical |
 | enlow_clk | at most 10% of vdd | 0.0001% | fast |
 | enlow_current | at most 100 nA | 161 nA, missed and pending | fast |
-| standby_current, last 1 us of a 3 us standby | at most 8 uA | 4.61 uA | fast |
-| standby_current_typ | at most 4 uA at typical | 3.03 uA | typical |
-| wake_standby, full swing after stby falls, codes 0 and 63 | at most 1 us | 0.76 us | fast |
-| whole_phase, shortest clk phase over stops and wakes | at least 40% of the period | 46.5% | slow |
+| standby_current, last 1 us of a 3 us standby | at most 8 uA | 4.59 uA | fast |
+| standby_current_typ | at most 4 uA at typical | 3.05 uA | typical |
+| wake_standby, full swing after stby falls, codes 0 and 63 | at most 1 us | 0.62 us | slow |
+| whole_phase, shortest clk phase over stops and wakes | at least 40% of the period | 47.5% | fast |
+| whole_phase_typ, the same at typical, the latch fault's target | at least 40% of the period | 48.6% | typical |
 
-Both stretch rows, drift and jitter, are met. signoff/pending lists what is not met or not built yet. The power-down current at fast is 161 nA against the project's row of 100 nA, since the stop latch's and wake logic's gates leak through their gates and gate-drain overlaps. Three attempts are recorded in runs/enlow_current and in Design failures, 9.5, the best of them 39.4 nA with thick-oxide gates, whose operating points ngspice could not find. The rows of the drawn bias, buffer and macro have their locked limits copied, but their configurations do not exist yet. The planted faults and the rows that caught them were the bias start-up injector on the wrong node (bias_start, 19.2 us at slow), the stop latch's clear on the wrong phase of the ring (whole_phase, 1.5 to 33.6% at all three corners), the FSM keeping the farther code (fsm_failures), one load segment shorted in the layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the layout script (core_step_31_32 of the drawn core's configuration).
+Both stretch rows, drift and jitter, are met. signoff/pending lists what is not met or not built yet. The power-down current at fast is 161 nA against the project's row of 100 nA, since the stop latch's and wake logic's gates leak through their gates and gate-drain overlaps. Three attempts are recorded in runs/enlow_current and in Design failures, 9.5, the best of them 39.4 nA with thick-oxide gates, whose operating points ngspice could not find. The assembled macro's two rows have their locked limits copied, but its configuration does not exist yet. The planted faults and the rows that caught them were the bias start-up injector on the wrong node, in the schematic and the bias layout script (bias_start, 20.3 us at slow, and bias_block_start of the drawn bias's configuration, 20.3 us), the stop latch's clear on the wrong phase of the ring, in the schematic and the buffer layout script (whole_phase_typ, 2.1%), the FSM keeping the farther code (fsm_failures), one load segment shorted in the core layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the core layout script (fit_step_31_32, the model's step from code 31 to 32, -19.5%, and core_step_31_32 of the drawn core's configuration, -18.5 to -20.4%).
 
-The drawn core, with the load-rail header beside its load row, is signed off by `signoff run signoff/bluro_core.toml` in the same run, last line SIGNOFF PASS: zero DRC errors, an LVS match, and the step from code 31 to 32 of the extracted core with the schematic bias and buffer around it at 0.709 to 0.776% over the three corners. Its area is 45313 um2 (202.2 by 224.1 um). The picture below is drawn by `make layout-picture`.
+Each drawn block is signed off by its own configuration in the same run, with zero DRC errors, an LVS match and one row on the extracted block. The table below lists them. The pictures are drawn by `make layout-picture`.
+
+| Block | Size | Row | Figure |
+|---|---|---|---|
+| bluro_core, ring, loads, trim arrays and rail header | 202.2 by 224.1 um, 45313 um2 | core_step_31_32, with the schematic bias and buffer | 0.710 to 0.776% |
+| bluro_bias, beta multiplier, start-up, seed and wake pulse | 274.4 by 89.1 um, 24454 um2 | bias_block_start, after a 1 us ramp and after en | 0.92 to 2.25 us |
+| bluro_buffer, comparator, clock gates, stop latch and mode control | 66.4 by 70.8 um, 4702 um2 | buffer_duty, codes 0 and 63, with the schematic bias and core | 50.5 to 51.5% |
 
 ![Drawn core](doc/bluro_core.png)
 
-Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches, the saturation margin among them, at the crossings of process, supply, temperature, passives and rppd width on commit 351e9d7, before the header and the stop latch (runs/crossings.txt), and every row was met there. The closest were step_31_32 at 0.864% with ff transistors and slow passives, the saturation margin at 65.4 mV with ss transistors and fast passives at 1.08 V, and code 4 at 2.603 MHz at slow with the rppd 24 nm narrower. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets that the trim bench fitted in the CI run of commit e01235a, whose transistor figures are those above, and its largest step is 0.853% from code 0 to 1 at slow. The start-up times at reltol 1e-3 and 1e-5 agree within 0.06% on the first cut's schematic (runs/startup_reltol.txt), and that record was not run again on the second cut.
+![Drawn bias](doc/bluro_bias.png)
+
+![Drawn buffer](doc/bluro_buffer.png)
+
+Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches, the saturation margin among them, at the crossings of process, supply, temperature, passives and rppd width on commit 351e9d7, before the header and the stop latch (runs/crossings.txt), and every row was met there. The closest were step_31_32 at 0.864% with ff transistors and slow passives, the saturation margin at 65.4 mV with ss transistors and fast passives at 1.08 V, and code 4 at 2.603 MHz at slow with the rppd 24 nm narrower. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets that the trim bench fitted in the CI run of commit e01235a, with the bias and buffer still schematics, and its largest step is 0.853% from code 0 to 1 at slow. Those sets are also the ones recorded in tests/cases for the FSM bench, and the fits of the run above were not recorded. The start-up times at reltol 1e-3 and 1e-5 agree within 0.14% with the three blocks extracted (runs/startup_reltol.txt, made by `make startup-reltol` on the working tree of commit 664ed16, whose circuits and start-up deck are those of d77a641).
 
 ### 3.1 Simulation time
 
-The CI run above took 25.7 minutes on 8 cores and 116.3 CPU minutes (user and system time of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. The clean-clone CI run of commit e01235a, with the same benches and circuits, took 26.3 minutes and 119.5 CPU minutes. The clean-clone CI run of commit ecd9728, which changes only how the trim bench writes its decks (the same decks byte for byte) and a comment, gave the same figures (values.csv identical), the same verdicts, the five faults caught and 267 own tests passed, in 34.1 minutes and 157.1 CPU minutes (user 156.0 and system 1.3). Every part of that run was about a third slower on the same transients, with nothing else of the project running, so the machine's speed moves the figure, and the margin to 180 CPU minutes is small on a slower machine. The table below shows where the time went, against the run of commit 776ef3a before the standby work. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion. The phases bench and its planted fault take a quarter of the time, the other macro transients took 9 to 30% more CPU time with the stop latch and wake logic in, and the cold mismatch runs now take trtol 4.
+The CI run above took 29.7 minutes on 8 cores and 150.6 CPU minutes (user 149.5 and system 1.2 of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. That is 16% under the bound, not the 20% aimed at. The figure depends on the machine's state: the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, took 157.1 CPU minutes on this machine, while the run of commit f3afc8b, with the same benches and circuits, took 116.3 on a day when every part ran about a quarter faster. Against ecd9728 on the same machine, the three extracted blocks cost the macro's benches little, because every ring deck now starts its two latches in their run states and its operating point converges without source stepping (Design failures, 10.5). The clean-clone CI run of commit 664ed16, without that, took 177.9 CPU minutes. The new configurations, the fit bench and the bit-5 fault's rerun of it add about 6.5 minutes, and aiming the latch fault at the phases bench at typical alone saves 11.7. The table below shows where the time went. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
 
-| Part | Transients, 776ef3a | Simulated (us) | CPU minutes | Transients, f3afc8b | Simulated (us) | CPU minutes |
+| Part | Transients, ecd9728 | Simulated (us) | CPU minutes | Transients, d77a641 | Simulated (us) | CPU minutes |
 |---|---:|---:|---:|---:|---:|---:|
-| mc_range | 160 | 852 | 21.3 | 160 | 852 | 23.3 |
-| mc_cold | 80 | 772 | 15.1 | 80 | 772 | 21.6 |
-| trim | 116 | 598 | 14.3 | 122 | 640 | 19.0 |
-| phases | | | | 12 | 388 | 14.6 |
-| startup | 12 | 396 | 6.5 | 12 | 396 | 8.4 |
-| steps | 18 | 96 | 2.3 | 18 | 96 | 2.9 |
-| enlow | 6 | 120 | 2.0 | 6 | 120 | 2.6 |
-| osc, current, duty | 14 | 74 | 1.5 | 14 | 74 | 2.2 |
-| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 1.5 | 15 | 353 | 1.9 |
-| fsm, flow | 0 | 0 | 2.9 | 0 | 0 | 2.8 |
-| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.2 | 6 | 39 | 1.3 |
-| fault latch_clear_phase | | | | 12 | 388 | 14.2 |
-| fault trim_bit5_plate | 6 | 39 | 0.9 | 6 | 39 | 1.1 |
-| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.4 | 6 | 249 | 0.6 |
-| Total | 439 | 3588 | 70.1 | 469 | 4405 | 116.3 |
+| mc_range | 160 | 852 | 30.1 | 160 | 852 | 31.7 |
+| mc_cold | 80 | 772 | 31.2 | 80 | 772 | 28.5 |
+| trim | 122 | 640 | 24.2 | 123 | 644 | 24.3 |
+| phases | 12 | 388 | 19.1 | 12 | 388 | 21.2 |
+| startup | 12 | 396 | 12.7 | 12 | 396 | 11.9 |
+| steps | 18 | 96 | 3.7 | 18 | 96 | 3.8 |
+| enlow | 6 | 120 | 4.1 | 6 | 120 | 4.0 |
+| osc, current, duty | 14 | 74 | 3.2 | 14 | 74 | 2.7 |
+| fit | | | | 8 | 38 | 1.6 |
+| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 2.7 | 15 | 353 | 2.9 |
+| fsm, flow | 0 | 0 | 4.0 | 0 | 0 | 3.2 |
+| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.5 | 6 | 39 | 1.3 |
+| bias configuration (bias bench, DRC, LVS) | | | | 6 | 249 | 0.6 |
+| buffer configuration (duty bench, DRC, LVS) | | | | 6 | 32 | 1.0 |
+| fault latch_clear_phase | 12 | 388 | 18.5 | 4 | 129 | 6.8 |
+| fault trim_bit5_plate (core step, and fit in d77a641) | 6 | 39 | 1.1 | 20 | 113 | 4.0 |
+| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.8 | 12 | 498 | 1.3 |
+| Total | 469 | 4405 | 157.1 | 502 | 4792 | 150.6 |
 
-Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which take trtol 4 (Design failures, 9.6), and the trim bench runs its points one at a time.
+Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the fit bench's model step at typical and by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which take trtol 4 (Design failures, 9.6), and the trim bench runs its points one at a time.
 
 ## 4 Use
 

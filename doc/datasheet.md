@@ -69,45 +69,45 @@ The process corners are those of the kit: typical (tt), slow (ss MOS with the sl
 
 ## 5 Electrical characteristics
 
-The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit f3afc8b (`signoff run signoff/bluro.toml`), in which the core is extracted from its layout and the bias and buffer are schematics with estimated wire loads. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in the CI run of commit e01235a on the same circuits, and its search and agreement rows come from the trim bench. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
+The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit d77a641 (`signoff run signoff/bluro.toml`), in which the bias, core and buffer are extracted from their layouts and the wiring between them is an estimate. The model column's frequencies and steps evaluate the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in the CI run of commit e01235a, when the bias and buffer were still schematics, so they lie about 0.2% above the transistor column's frequencies. Its search, step from code 31 to 32 and agreement rows come from the trim bench of the d77a641 run, which fits the drawn blocks. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
 
 | Characteristic | Conditions | Limit | Transistors | Model |
 |---|---|---|---|---|
-| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 3.001 MHz | 3.001 MHz (a fitted point) |
-| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.109 MHz | 2.109 MHz |
-| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.720 to 0.853% | 0.720 to 0.853% |
-| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.705 to 0.774% | 0.609 to 0.837% |
+| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 2.994 MHz | 3.001 MHz (a fitted point) |
+| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.106 MHz | 2.109 MHz |
+| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.716 to 0.865% | 0.720 to 0.853% |
+| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.704 to 0.774% | 0.622 to 0.810% |
 | Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.494 to 0.541% | 0.501 to 0.582% |
-| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | -0.372 to -0.129% |
-| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | -0.372 to -0.161% | |
-| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.76 to +0.54% | |
-| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.39 to +0.81% | |
+| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | -0.312 to +0.223% |
+| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | -0.339 to +0.245% | |
+| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.71 to +0.93% | |
+| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.39 to +0.83% | |
 | Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.013 to 0.034 per volt | |
-| Model against transistors, same code | every run the fit did not use | within 0.4% | | -0.110 to +0.086% |
+| Model against transistors, same code | every run the fit did not use | within 0.4% | | -0.107 to +0.064% |
 | Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | 2.599 MHz | |
-| Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | 2.492 MHz | |
+| Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | 2.494 MHz | |
 | Oscillation, 40 mismatch samples, codes 0 and 63 | slow, 1.08 V, -20 C | every sample | every sample | |
-| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.91 us | |
-| Full swing after en | codes 0 and 63 | at most 10 us | 2.24 us | |
-| Duty cycle | codes 0 and 63 | 45 to 55% | 49.7 to 50.8% | |
-| Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | 48.5 to 51.5% | |
+| Full swing after a 1 us supply ramp | codes 0 and 63 | at most 10 us | 2.83 us | |
+| Full swing after en | codes 0 and 63 | at most 10 us | 2.18 us | |
+| Duty cycle | codes 0 and 63 | 45 to 55% | 50.5 to 51.6% | |
+| Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | 48.5 to 53.1% | |
 | Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 29.0 uA | |
-| Standby current, last 1 us of a 3 us standby | tt, 1.2 V, 27 C | at most 4 uA | 3.03 uA | |
-| Standby current, last 1 us of a 3 us standby | every corner | at most 8 uA | 4.61 uA | |
-| Full swing after stby falls | codes 0 and 63 | at most 1 us | 0.76 us | |
-| Shortest clk phase from a stop request to 20 periods after the next wake | code 0, and code 63 in standby | at least 40% of the period | 46.5% | |
+| Standby current, last 1 us of a 3 us standby | tt, 1.2 V, 27 C | at most 4 uA | 3.05 uA | |
+| Standby current, last 1 us of a 3 us standby | every corner | at most 8 uA | 4.59 uA | |
+| Full swing after stby falls | codes 0 and 63 | at most 1 us | 0.62 us | |
+| Shortest clk phase from a stop request to 20 periods after the next wake | code 0, and code 63 in standby | at least 40% of the period | 47.5% | |
 | Supply current with en low | stopped on either clk edge | at most 100 nA (own limit) | 161 nA, not met | |
 | clk level with en low | stopped on either clk edge | at most 10% of vdd (own limit) | 0.0001% | |
 | Tail and cascode saturation margin | code 63, 1.08 V | at least 50 mV (own limit) | 67.5 mV | |
 | Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | 129 ps | |
 
-The trimmed code was 27 at tt, 8 at slow and 53 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.034 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V, and misses the project's own row there (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one, and a run of 13 periods reads up to 0.3% above the settled frequency at low codes while the off trim plates settle (Design failures, 8.7).
+The trimmed code was 27 at tt, 7 at slow and 52 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.034 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V, and misses the project's own row there (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one, and a run of 13 periods reads up to 0.3% above the settled frequency at low codes while the off trim plates settle (Design failures, 8.7).
 
 The plot below gives the model's frequency against code at 1.2 V and 27 C at the three corners (`make plots`, from runs/linearity.txt).
 
 ![Frequency against code](frequency_code.png)
 
-The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit f3afc8b.
+The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit d77a641.
 
 ![Trimmed frequency](trimmed_frequency.png)
 
@@ -131,17 +131,17 @@ Start and load are ignored while a trim runs, and a reset at any time returns th
 
 ## 7 Standby and power-down
 
-The macro has three states, set by en and stby as below. The currents and wake-up times are the worst over the corners in the CI run of section 5 (f3afc8b), at codes 0 and 63.
+The macro has three states, set by en and stby as below. The currents and wake-up times are the worst over the corners in the CI run of section 5 (d77a641), at codes 0 and 63.
 
 | en | stby | State | Bias | Ring and buffer | clk | Supply current | Wake-up to full swing |
 |---|---|---|---|---|---|---|---|
 | 1 | 0 | run | running | running | clock | 29.0 uA at typical | |
-| 1 | 1 | standby | running, nbias branch off | stopped, rail closed | low | 3.03 uA at typical, 4.61 uA at most | 0.76 us after stby falls |
-| 0 | x | power-down | off | stopped, rail open | low | 11.2 nA at typical, 161 nA at most | 2.24 us after en rises |
+| 1 | 1 | standby | running, nbias branch off | stopped, rail closed | low | 3.05 uA at typical, 4.59 uA at most | 0.62 us after stby falls |
+| 0 | x | power-down | off | stopped, rail open | low | 11.3 nA at typical, 161 nA at most | 2.18 us after en rises |
 
 A stop request, en falling or stby rising, is taken by a latch in the buffer only while clk is low. A request that arrives in a high phase lets that phase end, and one that arrives in a low phase stops clk before its next rising edge, so clk always ends low after a whole high phase. The latch then stops the tails and the nbias branch, and with en low it also stops the bias and opens a PMOS header, 24u/0.3u in four fingers, between vdd and the ring's load rail, while a small NMOS pulls the rail to vss. A ring that gives no edge is stopped by a time-out of 0.33 to 0.51 us over the corners (development runs of the buffer with its inputs held).
 
-On a wake, en rising or stby falling with en high, the bias's wake pulse holds the ring in a known state while nbias recharges, and the latch releases clk at the start of a low phase once the ring has left that state. After en or a supply ramp the start-up seed runs first and the pulse follows it. The first clk phases are whole, and the shortest phase from any stop request to the end of the first 20 periods after the next wake is 46.5% of the settled period over the corners, against a row of 40% (bench phases: en and stby a quarter period into a high and a low phase, en rising, a 1 us supply ramp, stby falling, a stop before the ring runs and en falling in standby). Standby and power-down currents are taken from transients, over the last 1 us of a 3 us standby and over the last 5 us with en low.
+On a wake, en rising or stby falling with en high, the bias's wake pulse holds the ring in a known state while nbias recharges, and the latch releases clk at the start of a low phase once the ring has left that state. After en or a supply ramp the start-up seed runs first and the pulse follows it. The first clk phases are whole, and the shortest phase from any stop request to the end of the first 20 periods after the next wake is 47.5% of the settled period over the corners, against a row of 40% (bench phases: en and stby a quarter period into a high and a low phase, en rising, a 1 us supply ramp, stby falling, a stop before the ring runs and en falling in standby). Standby and power-down currents are taken from transients, over the last 1 us of a 3 us standby and over the last 5 us with en low.
 
 The plot below shows a standby at code 0 at typical from the phases bench of the same CI run: stby rises a quarter period into a high phase, clk ends that phase and stays low, the supply current falls to the bias's, and clk returns after stby falls.
 
@@ -167,7 +167,7 @@ The buffer is drawn by layout/bluro_buffer.py in two rows of transistor pairs th
 
 Each block has its own sign-off configuration (signoff/bluro_bias.toml, signoff/bluro_buffer.toml and signoff/bluro_core.toml), which runs DRC, LVS and extraction and one row on that block. Every block labels its ports and the inner nets that the benches probe on Metal2. The wiring between the blocks is still an estimate, the 10 fF on each buffer input in cir/bluro.spice.
 
-The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit f3afc8b. A development run of `make flow` on the same logic placed 644 cells.
+The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit d77a641. A development run of `make flow` on the same logic placed 644 cells.
 
 ## 9 Integration views
 

@@ -225,7 +225,7 @@ With the stop latch and the wake logic in, two of the 40 cold mismatch runs at s
 ## 10 Bias and buffer drawn
 
 ### 10.1 Shorted dummy transistors stopped the operating point
-The first drawings of the bias and the buffer ended each matched row in dummy transistors with gate, source, drain and bulk on vss or on vdd, and Magic extracted each as such a device. With the extracted bias in the macro, the operating point of the osc deck at slow (with its ring outputs set by .ic) no longer converged by dynamic gmin stepping. True gmin stepping failed as well, and source stepping completed it after about 1,600 more Newton iterations a run, so a run took 11,714 iterations in place of 8,991 for the same transient and 30.2 s of CPU time in place of 19.5 s (median of three development runs each). In a development run of every row of signoff/bluro.toml, 70 of the 80 range mismatch runs and 39 of the 123 trim runs needed source stepping. In the buffer's duty deck at slow and code 63 every stepping failed and the run stopped ("Transient op failed"). Removing only the shorted transistors from the extracted netlist let dynamic gmin stepping converge in all three decks. Setting their junction areas to zero did not, nor did removing any one of them alone, and nodesets on the seed and stop latches did not help. Fix: the dummies are drawn as gate poly over field oxide beside the end fingers, so no device is extracted, and the bias's rows and the buffer's pair and mirror keep their poly pattern at the ends. This removed the stopped run but not the knife edge. With the new buffer the duty deck's operating points at typical and slow still converged only by source stepping, which put the stop latch in its other valid state at the start (clk high at 0 s), while the old netlist without the four transistors converged by dynamic gmin stepping, and either change alone to the new netlist's junction areas or device order did not (development runs). The operating point of a deck that sets only the ring's outputs has several valid states of the latches and the bias loop, so how ngspice reaches it, and in how many iterations, follows small changes of the netlist. Every row is judged on its own run, and the CPU time of the CI run below includes the source stepping that its decks took.
+The first drawings of the bias and the buffer ended each matched row in dummy transistors with gate, source, drain and bulk on vss or on vdd, and Magic extracted each as such a device. With the extracted bias in the macro, the operating point of the osc deck at slow (with its ring outputs set by .ic) no longer converged by dynamic gmin stepping. True gmin stepping failed as well, and source stepping completed it after about 1,600 more Newton iterations a run, so a run took 11,714 iterations in place of 8,991 for the same transient and 30.2 s of CPU time in place of 19.5 s (median of three development runs each). In a development run of every row of signoff/bluro.toml, 70 of the 80 range mismatch runs and 39 of the 123 trim runs needed source stepping. In the buffer's duty deck at slow and code 63 every stepping failed and the run stopped ("Transient op failed"). Removing only the shorted transistors from the extracted netlist let dynamic gmin stepping converge in all three decks. Setting their junction areas to zero did not, nor did removing any one of them alone, and nodesets on the seed and stop latches did not help. Fix: the dummies are drawn as gate poly over field oxide beside the end fingers, so no device is extracted, and the bias's rows and the buffer's pair and mirror keep their poly pattern at the ends. This removed the stopped run but not the knife edge. With the new buffer the duty deck's operating points at typical and slow still converged only by source stepping, which put the stop latch in its other valid state at the start (clk high at 0 s), while the old netlist without the four transistors converged by dynamic gmin stepping, and either change alone to the new netlist's junction areas or device order did not (development runs). The operating point of a deck that sets only the ring's outputs has several valid states of the latches and the bias loop, so how ngspice reaches it, and in how many iterations, follows small changes of the netlist. Every row is judged on its own run, and the CPU time of a CI run includes the source stepping that its decks took.
 
 ### 10.2 A clock edge stopped the extracted macro at typical
 With all three blocks extracted, the osc deck at typical stopped at code 59 on "timestep too small" 71 ns into the run, with vdd NaN. In the last accepted 3 ns step starve was falling and ringb rising through its 0.13 um inverter, and the next step held ringb, the output nor, the kit's buf_4 and its unloaded output in their edges at once, the hazard of 9.2. The same deck with the ring's initial offset shifted in 64 steps of 0.41 mV stopped only unshifted, and with the schematic buffer none of 24 shifted decks stopped. In the development run of every row it was the only one of about 470 transients to stop. Fix: bench/macro.spice loads the buf_4 output with 50 fF of clock net, so its edge is that of a loaded clock buffer and no longer the fastest in the deck. The deck then ran, and so did 32 of 32 shifted decks. This makes such a stop rarer but cannot rule it out, and a stopped run fails its row in CI.
@@ -238,3 +238,43 @@ The osc bench at typical (codes 4 and 59) took 27.95 s of CPU time with only the
 
 ### 10.5 The latches slowed the operating point
 Drawing the dummies as poly left the operating point on its knife edge (10.1). In the clean-clone CI run of commit 664ed16, 40 of the 80 range mismatch runs and 54 of the 117 trim runs reached their operating points only by source stepping, which took about 3,000 more Newton iterations a run (12,260 in place of 8,945 in one sample at fast). That run took 177.9 CPU minutes, just within the bound. The decks set only the ring's outputs, and the stop latch and the seed latch each have two valid states there. Setting the stop latch's node held in its run state alone let one such sample converge by dynamic gmin stepping, but not the osc deck at fast. Setting both held (0 V) and the seed latch's node run (vdd) let every deck tried converge by dynamic gmin stepping: the osc deck at the three corners, the buffer's duty deck at the three corners and the core's step deck at slow (development runs). Three samples reached through a fixed gmin ladder in place of source stepping gave the same frequencies to six digits, so the path to the operating point does not move the figures. Fix: every deck that starts the ring from .ic also sets held and run in their run states, which is the state of a running macro, and the two nets are labelled on Metal2 in the drawn buffer and bias so that a layout fault can still set them.
+
+In the same CI run of commit 664ed16 the planted latch fault went uncaught (whole_phase_typ 48.6% at typical), because it patched only the buffer's schematic while the benches simulated the extracted buffer. Fix: the patch also moves the latch transistor's gate in layout/bluro_buffer.py, its entry rebuilds with `make layout`, and the drawn fault matched its schematic in LVS and read 2.06% in a development run before the CI run of commit d77a641 caught it the same way.
+
+### 10.6 Rows on three extracted blocks
+Every row of signoff/bluro.toml now runs with the bias, core and buffer extracted. The table below lists each row that moved by more than 0.05% of its value at some corner, code or sample, from the clean-clone CI run of commit ecd9728 (core extracted, bias and buffer as schematics) to that of commit d77a641 (all three extracted). Each range is the least and greatest over corners, codes and samples, in the row's unit, and the last column is the largest move of one figure. The frequencies fell by 0.1 to 0.3%, so the trim search ended one code lower at slow (7 in place of 8) and at fast (52 in place of 53), and the rows near zero (search_error, trimmed_error, vt_error, drift, model_agreement) moved by more than their own size while staying well inside their limits. The duty cycle rose by about 0.8 points with the drawn buffer's wiring (10.3), and duty_mismatch's widest sample with it. The start-up and wake times moved with the drawn blocks, and the share of each was not isolated. The bias bench alone (development runs) started from en 0.1 to 0.23 us later with the first drawing of the bias, whose run node carried 17 fF of wiring beside xc_run's 75 fF. Rows not listed (buffer_high, cold_oscillates, stage_gain, trim_leakage, bias_headroom and the logic and flow rows) moved by less.
+
+| Row | ecd9728 | d77a641 | Largest move (%) |
+|---|---|---|---:|
+| osc_typ_code4 | 3.001 to 3.001 | 2.994 to 2.994 | 0.21 |
+| osc_typ_code59 | 2.109 to 2.109 | 2.106 to 2.106 | 0.15 |
+| osc_swing | 101.2 to 102.5 | 101.3 to 101.6 | 0.90 |
+| step_0_1 | 0.7199 to 0.8526 | 0.7158 to 0.8646 | 1.41 |
+| step_31_32 | 0.7045 to 0.7742 | 0.7043 to 0.7738 | 0.09 |
+| step_62_63 | 0.494 to 0.5414 | 0.4936 to 0.5408 | 0.17 |
+| search_error | -0.3722 to -0.1293 | -0.3117 to 0.2234 | 160.01 |
+| trimmed_error | -0.3722 to -0.1606 | -0.3386 to 0.2454 | 165.92 |
+| vt_error | -0.76 to 0.54 | -0.7063 to 0.9261 | 2562.24 |
+| drift | -0.3892 to 0.8131 | -0.3903 to 0.8279 | 44.48 |
+| model_agreement | -0.1098 to 0.08587 | -0.1075 to 0.06435 | 882.87 |
+| range_code4 | 2.599 to 3.482 | 2.599 to 3.482 | 2.06 |
+| range_code59 | 1.799 to 2.492 | 1.799 to 2.494 | 1.77 |
+| startup_supply | 1.119 to 2.907 | 1.173 to 2.835 | 17.79 |
+| startup_enable | 0.7908 to 2.237 | 0.9659 to 2.184 | 58.54 |
+| bias_start | 0.82 to 2.291 | 0.8954 to 2.25 | 18.27 |
+| duty | 49.73 to 50.75 | 50.46 to 51.59 | 2.46 |
+| supply_current | 28.84 to 28.97 | 28.91 to 29.05 | 0.25 |
+| jitter | 80.17 to 128.8 | 80.53 to 129.4 | 0.59 |
+| buffer_low | 2.891e-05 to 0.007289 | 2.512e-05 to 0.007152 | 13.11 |
+| buffer_pair_vds | 0.2876 to 0.3761 | 0.2942 to 0.3748 | 2.29 |
+| duty_mismatch | 48.47 to 51.46 | 48.46 to 53.08 | 7.14 |
+| supply_coefficient_code0 | 0.02206 to 0.0339 | 0.02182 to 0.03364 | 1.08 |
+| supply_coefficient_code62 | 0.01303 to 0.02719 | 0.01302 to 0.02725 | 0.27 |
+| saturation_margin | 67.5 to 147.7 | 67.5 to 147.7 | 0.06 |
+| model_step_31_32 | 0.6085 to 0.8372 | 0.6217 to 0.8102 | 3.23 |
+| enlow_clk | 9.542e-07 to 0.0001288 | 7.647e-07 to 0.0001283 | 20.23 |
+| enlow_current | 0.001172 to 0.1614 | 0.001215 to 0.1615 | 3.79 |
+| standby_current | 2.316 to 4.605 | 2.296 to 4.594 | 0.86 |
+| standby_current_typ | 3.016 to 3.031 | 3.034 to 3.052 | 0.71 |
+| wake_standby | 0.3422 to 0.7567 | 0.3793 to 0.6182 | 46.73 |
+| whole_phase | 46.47 to 49.67 | 47.53 to 49.03 | 5.50 |
