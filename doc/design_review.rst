@@ -627,7 +627,9 @@ from their layouts.
        typical alone. Each such row gives its reason. The README's CPU table
        is redone from the CI run.
      - The CI run's CPU minutes and wall time in the README, 150.6 CPU
-       minutes and 29.7 minutes, 16% under the bound rather than 20%.
+       minutes and 29.7 minutes for d77a641 and 173.1 and 33.0 for the
+       documents-only commit 3db30d7 on the same machine, 16% and 4% under
+       the bound rather than 20%.
    * - W5
      - Signoff compares every locked file, so a locked file not yet copied
        fails the lock check, and once copied its rows run nowhere until their

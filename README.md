@@ -111,7 +111,7 @@ Three records come from make targets outside CI, each named with its own run. `m
 
 ### 3.1 Simulation time
 
-The CI run above took 29.7 minutes on 8 cores and 150.6 CPU minutes (user 149.5 and system 1.2 of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. That is 16% under the bound, not the 20% aimed at. The figure depends on the machine's state: the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, took 157.1 CPU minutes on this machine, while the run of commit f3afc8b, with the same benches and circuits, took 116.3 on a day when every part ran about a quarter faster. Against ecd9728 on the same machine, the three extracted blocks cost the macro's benches little, because every ring deck now starts its two latches in their run states and its operating point converges without source stepping (Design failures, 10.5). The clean-clone CI run of commit 664ed16, without that, took 177.9 CPU minutes. The new configurations, the fit bench and the bit-5 fault's rerun of it add about 6.5 minutes, and aiming the latch fault at the phases bench at typical alone saves 11.7. The table below shows where the time went. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
+The CI run above took 29.7 minutes on 8 cores and 150.6 CPU minutes (user 149.5 and system 1.2 of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. That is 16% under the bound, not the 20% aimed at. The clean-clone CI run of commit 3db30d7, which changes only documents, plots and the wording of `make results`, gave a values.csv identical to that of d77a641 and the same verdicts, with no operating point needing source stepping, but took 33.0 minutes and 173.1 CPU minutes (user 171.7 and system 1.4), every part 10 to 30% slower on the same transients with nothing else running. So on this machine the run lies between 4% and 16% under the bound, and not 20% under. The figure depends on the machine's state: the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, took 157.1 CPU minutes on this machine, while the run of commit f3afc8b, with the same benches and circuits, took 116.3 on a day when every part ran about a quarter faster. Against ecd9728 on the same machine, the three extracted blocks cost the macro's benches little, because every ring deck now starts its two latches in their run states and its operating point converges without source stepping (Design failures, 10.5). The clean-clone CI run of commit 664ed16, without that, took 177.9 CPU minutes. The new configurations, the fit bench and the bit-5 fault's rerun of it add about 6.5 minutes, and aiming the latch fault at the phases bench at typical alone saves 11.7. The table below shows where the time went. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
 
 | Part | Transients, ecd9728 | Simulated (us) | CPU minutes | Transients, d77a641 | Simulated (us) | CPU minutes |
 |---|---:|---:|---:|---:|---:|---:|
