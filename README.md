@@ -111,28 +111,28 @@ Three records come from make targets outside CI, each named with its own run. `m
 
 ### 3.1 Simulation time
 
-The CI run above took 29.7 minutes on 8 cores and 150.6 CPU minutes (user 149.5 and system 1.2 of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. That is 16% under the bound, not the 20% aimed at. The clean-clone CI run of commit 3db30d7, which changes only documents, plots and the wording of `make results`, gave a values.csv identical to that of d77a641 and the same verdicts, with no operating point needing source stepping, but took 33.0 minutes and 173.1 CPU minutes (user 171.7 and system 1.4), every part 10 to 30% slower on the same transients with nothing else running. So on this machine the run lies between 4% and 16% under the bound, and not 20% under. The figure depends on the machine's state: the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, took 157.1 CPU minutes on this machine, while the run of commit f3afc8b, with the same benches and circuits, took 116.3 on a day when every part ran about a quarter faster. Against ecd9728 on the same machine, the three extracted blocks cost the macro's benches little, because every ring deck now starts its two latches in their run states and its operating point converges without source stepping (Design failures, 10.5). The clean-clone CI run of commit 664ed16, without that, took 177.9 CPU minutes. The new configurations, the fit bench and the bit-5 fault's rerun of it add about 6.5 minutes, and aiming the latch fault at the phases bench at typical alone saves 11.7. The table below shows where the time went. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
+The CI run above took 29.7 minutes on 8 cores and 150.6 CPU minutes (user 149.5 and system 1.2 of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. That is 16% under the bound, not the 20% aimed at. The clean-clone CI run of commit 3db30d7, which changes only documents, plots and the wording of `make results`, gave a values.csv identical to that of d77a641 and the same verdicts, with no operating point needing source stepping, but took 33.0 minutes and 173.1 CPU minutes (user 171.7 and system 1.4), every part 10 to 30% slower on the same transients with nothing else running. So on this machine the run lies between 4% and 16% under the bound, and not 20% under. The figure depends on the machine's state: the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, took 157.1 CPU minutes on this machine, while the run of commit f3afc8b, with the same benches and circuits, took 116.3 on a day when every part ran about a quarter faster. Against ecd9728 on the same machine, the three extracted blocks cost the macro's benches little, because every ring deck now starts its two latches in their run states and its operating point converges without source stepping (Design failures, 10.5). The clean-clone CI run of commit 664ed16, without that, took 177.9 CPU minutes. The new configurations, the fit bench and the bit-5 fault's rerun of it add about 6.5 minutes, and aiming the latch fault at the phases bench at typical alone saves 11.7. The table below shows where the time went in the three runs, of which 3db30d7 ran the same transients as d77a641. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
 
-| Part | Transients, ecd9728 | Simulated (us) | CPU minutes | Transients, d77a641 | Simulated (us) | CPU minutes |
-|---|---:|---:|---:|---:|---:|---:|
-| mc_range | 160 | 852 | 30.1 | 160 | 852 | 31.7 |
-| mc_cold | 80 | 772 | 31.2 | 80 | 772 | 28.5 |
-| trim | 122 | 640 | 24.2 | 123 | 644 | 24.3 |
-| phases | 12 | 388 | 19.1 | 12 | 388 | 21.2 |
-| startup | 12 | 396 | 12.7 | 12 | 396 | 11.9 |
-| steps | 18 | 96 | 3.7 | 18 | 96 | 3.8 |
-| enlow | 6 | 120 | 4.1 | 6 | 120 | 4.0 |
-| osc, current, duty | 14 | 74 | 3.2 | 14 | 74 | 2.7 |
-| fit | | | | 8 | 38 | 1.6 |
-| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 2.7 | 15 | 353 | 2.9 |
-| fsm, flow | 0 | 0 | 4.0 | 0 | 0 | 3.2 |
-| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.5 | 6 | 39 | 1.3 |
-| bias configuration (bias bench, DRC, LVS) | | | | 6 | 249 | 0.6 |
-| buffer configuration (duty bench, DRC, LVS) | | | | 6 | 32 | 1.0 |
-| fault latch_clear_phase | 12 | 388 | 18.5 | 4 | 129 | 6.8 |
-| fault trim_bit5_plate (core step, and fit in d77a641) | 6 | 39 | 1.1 | 20 | 113 | 4.0 |
-| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.8 | 12 | 498 | 1.3 |
-| Total | 469 | 4405 | 157.1 | 502 | 4792 | 150.6 |
+| Part | Transients, ecd9728 | Simulated (us) | CPU minutes | Transients, d77a641 | Simulated (us) | CPU minutes | CPU minutes, 3db30d7 |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| mc_range | 160 | 852 | 30.1 | 160 | 852 | 31.7 | 36.7 |
+| mc_cold | 80 | 772 | 31.2 | 80 | 772 | 28.5 | 31.3 |
+| trim | 122 | 640 | 24.2 | 123 | 644 | 24.3 | 28.3 |
+| phases | 12 | 388 | 19.1 | 12 | 388 | 21.2 | 23.1 |
+| startup | 12 | 396 | 12.7 | 12 | 396 | 11.9 | 15.6 |
+| steps | 18 | 96 | 3.7 | 18 | 96 | 3.8 | 4.0 |
+| enlow | 6 | 120 | 4.1 | 6 | 120 | 4.0 | 5.6 |
+| osc, current, duty | 14 | 74 | 3.2 | 14 | 74 | 2.7 | 3.0 |
+| fit | | | | 8 | 38 | 1.6 | 2.2 |
+| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 2.7 | 15 | 353 | 2.9 | 3.4 |
+| fsm, flow | 0 | 0 | 4.0 | 0 | 0 | 3.2 | 4.1 |
+| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.5 | 6 | 39 | 1.3 | 1.5 |
+| bias configuration (bias bench, DRC, LVS) | | | | 6 | 249 | 0.6 | 0.6 |
+| buffer configuration (duty bench, DRC, LVS) | | | | 6 | 32 | 1.0 | 1.0 |
+| fault latch_clear_phase | 12 | 388 | 18.5 | 4 | 129 | 6.8 | 7.1 |
+| fault trim_bit5_plate (core step, and fit in d77a641) | 6 | 39 | 1.1 | 20 | 113 | 4.0 | 4.0 |
+| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.8 | 12 | 498 | 1.3 | 1.4 |
+| Total | 469 | 4405 | 157.1 | 502 | 4792 | 150.6 | 173.1 |
 
 Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the fit bench's model step at typical and by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which take trtol 4 (Design failures, 9.6), and the trim bench runs its points one at a time.
 
