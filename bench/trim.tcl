@@ -134,6 +134,40 @@ proc write_run_deck {name title vdd temp body} {
     return $name
 }
 
+# Off trim plates
+# An off plate follows its output through its capacitor. From the operating
+# point's 0 V it swings below vss, and its switch conducts on every low
+# swing until the plate has pumped up, which keeps the frequency at code 0
+# up to 0.2% high for several microseconds. Every off plate therefore
+# starts at the outputs' level, from which a run reads the settled
+# frequency at once. The plate nets are taken by their extracted names from
+# the netlist, because ngspice stops on an .ic of a net that it lacks, as
+# under a wiring fault that merges a plate away.
+proc plate_nets {netlist} {
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set nets [lsort -unique [regexp -all -inline {\mxload_o[123][pn]_xtrim_plate[0-5]\M} $text]]
+    if {[llength $nets] == 0} {
+        error "trim: no trim plate nets (xload_*_xtrim_plate*) in $netlist"
+    }
+    return $nets
+}
+
+proc plate_conditions {code} {
+    set conditions {}
+    foreach net $::plates {
+        set bit [string index $net end]
+        if {!(($code >> $bit) & 1)} {
+            lappend conditions "v(xdut.xcore.$net)={vdd-0.28}"
+        }
+    }
+    if {[llength $conditions] == 0} {
+        return ""
+    }
+    return ".ic [join $conditions { }]"
+}
+
 # A run lasts frequency_stop, from the deck's period estimate, unless stop
 # gives its length; such a run is named apart so that both keep their logs.
 proc write_deck {code vdd temp {stop ""}} {
@@ -144,7 +178,7 @@ proc write_deck {code vdd temp {stop ""}} {
         set length [format %.4g $stop]
     }
     return [write_run_deck $name "BLURO trim run of code $code at $vdd V and $temp C" $vdd $temp \
-        [string map [list @NAME@ $name @CODE@ $code @LENGTH@ $length] {
+        [string map [list @NAME@ $name @CODE@ $code @LENGTH@ $length @PLATES@ [plate_conditions $code]] {
 .include bench/macro.spice
 
 vsupply  supply  0 {vdd}
@@ -152,6 +186,7 @@ vlogic   logic   0 {vdd}
 venable  en_in   0 {vdd}
 vstandby stby_in 0 0
 .ic v(xdut.outp)={vdd-0.23} v(xdut.outn)={vdd-0.33} v(xdut.xbuffer.held)=0 v(xdut.xbias.run)={vdd}
+@PLATES@
 .tran 1n @LENGTH@ 0 3n
 
 .control
@@ -297,7 +332,7 @@ proc check_log {name} {
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|timestep too small} $line]} {
+        if {[regexp -nocase {^\s*error\M|timestep too small|ic on non-existent node} $line]} {
             error "trim: $name: $line"
         }
     }
@@ -370,6 +405,7 @@ if {[catch {
     cd $run_dir
     write_spiceinit
     set header [read_header]
+    set plates [plate_nets $env(SIGNOFF_NETLIST)]
     set origin "written by the trim bench at corner $corner (process $env(SIGNOFF_PROCESS))"
 
     # code terms and wake times at 1.2 V and 27 C
@@ -509,6 +545,19 @@ if {[catch {
         puts [format "code %d at %s V, %s C: model %.6f MHz, transistors %.6f MHz" \
             $check $vdd $temp [expr {$model_hz / 1e6}] [expr {$transistor_hz / 1e6}]]
         figure model_error_pct [measure::deviation $model_hz $transistor_hz]
+    }
+
+    # The corner's recorded parameter set, the model view delivered with the
+    # macro, against every transistor run of this bench
+    set delivered_file [file join $root tests cases model_$corner.par]
+    set delivered [fit::read_parameters $delivered_file]
+    foreach key [lsort -dictionary [array names ::measured]] {
+        lassign [split $key ,] point_code vdd temp
+        set transistor_hz [frequency $point_code $vdd $temp]
+        set model_hz [fit::frequency $delivered $point_code $vdd $temp]
+        puts [format "code %d at %s V, %s C: recorded set %.6f MHz, transistors %.6f MHz" \
+            $point_code $vdd $temp [expr {$model_hz / 1e6}] [expr {$transistor_hz / 1e6}]]
+        figure delivered_error_pct [measure::deviation $model_hz $transistor_hz]
     }
 } message]} {
     puts stderr $message
