@@ -138,7 +138,7 @@ proc write_run_deck {name title vdd temp body} {
 # An off plate follows its output through its capacitor. From the operating
 # point's 0 V it swings below vss, and its switch conducts on every low
 # swing until the plate has pumped up, which keeps the frequency at code 0
-# up to 0.2% high for several microseconds. Every off plate therefore
+# up to about 0.2% high for several microseconds. Every off plate therefore
 # starts at the outputs' level, from which a run reads the settled
 # frequency at once. The plate nets are taken by their extracted names from
 # the netlist, because ngspice stops on an .ic of a net that it lacks, as

@@ -4,7 +4,7 @@
 
 // The REF pin is named reference because ref is a SystemVerilog keyword.
 module bluro_trim #(
-    parameter int unsigned TYPICAL_CODE = 27
+    parameter int unsigned TYPICAL_CODE = 26
 ) (
     input  logic        clk,
     input  logic        rst_n,
