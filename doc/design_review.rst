@@ -257,7 +257,7 @@ on the extracted core.
      - Serious
      - The stored word holds the code and its complement. A word that does not
        check keeps the register's code and sets done and fail. Reset sets the
-       typical code (27), and start clears done and fail.
+       typical code (26), and start clears done and fail.
      - fsm bench cases load_good, load_erased, load_zeros, reset_code,
        reset_window, start_clears and busy_requests.
    * - M4
@@ -653,3 +653,25 @@ from their layouts.
        then reads far below its window. It stays on the drawn core's step
        bench as well.
      - fit_step_31_32 under the fault (-19.5% at typical, against the fault-free 0.739%).
+
+11 Model view
+=============
+
+A later check of the delivered model view found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The recorded sets ran up to 0.58% above the drawn macro at fast, code
+       0, unseen by model_agreement.
+     - Serious
+     - Trim bench runs start the off plates settled, and the sets are refitted
+       from them.
+     - Row delivered_model_agreement (Design failures, 11.1).

@@ -38,7 +38,7 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of commit d77a641 on 2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The seven planted faults were caught and the 267 own tests passed. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
+The figures below come from the clean-clone CI run of commit d77a641 on 2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The seven planted faults were caught and the 267 own tests passed. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. The rows of the trim bench (search_error, trimmed_error, vt_error, drift, model_agreement, delivered_model_agreement, the two supply coefficients and model_step_31_32), fit_step_31_32 and the flow's hold slack come instead from `signoff sim signoff/bluro.toml` on commit ac10793 (trim and fit) and on the reset code 26 (flow), because the trim bench now starts the off trim plates settled and the trim FSM's reset code moved with it (Design failures, 11.1). Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -48,10 +48,10 @@ The figures below come from the clean-clone CI run of commit d77a641 on 2026-12-
 | step_0_1 | 0.3 to 1.0% | 0.716 to 0.865% | slow |
 | step_31_32 | 0.3 to 1.0% | 0.704 to 0.774% | slow |
 | step_62_63 | 0.3 to 1.0% | 0.494 to 0.541% | slow |
-| search_error (the FSM's search on the fitted model) | within 0.6% | -0.312 to +0.223% | typical |
-| trimmed_error (transistors at the searched code) | within 1% | -0.339 to +0.245% | typical |
-| vt_error | within 5% | -0.71 to +0.93% | fast |
-| model_agreement (every run the fit did not use) | within 0.4% | -0.107 to +0.064% | fast |
+| search_error (the FSM's search on the fitted model) | within 0.6% | +0.077 to +0.282% | typical |
+| trimmed_error (transistors at the searched code) | within 1% | +0.066 to +0.234% | slow |
+| vt_error | within 5% | -0.32 to +0.87% | fast |
+| model_agreement (every run the fit did not use) | within 0.4% | -0.118 to +0.069% | fast |
 | range_code4, 40 samples | at least 2.56 MHz | 2.599 MHz | slow, sample 30 |
 | range_code59, 40 samples | at most 2.56 MHz | 2.494 MHz | fast, sample 38 |
 | cold_oscillates, 40 samples | every sample | every sample | slow, 1.08 V, -20 C |
@@ -64,8 +64,8 @@ The figures below come from the clean-clone CI run of commit d77a641 on 2026-12-
 | fsm_reset_unknowns | none | 0 | |
 | flow_violations | none | 0 | |
 | flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | |
-| flow_hold_slack | at least 0 ns | 0.116 ns | |
-| drift (stretch) | within 2% | -0.39 to +0.83% | fast |
+| flow_hold_slack | at least 0 ns | 0.117 ns | |
+| drift (stretch) | within 2% | -0.49 to +0.81% | fast |
 | jitter (stretch, estimate from .noise) | at most 150 ps | 129 ps | slow |
 
 The design's own rows, in the same run, are below.
@@ -78,11 +78,12 @@ The design's own rows, in the same run, are below.
 | trim_leakage, G R_L of one trim array | at most 0.2% | 0.165% | fast |
 | bias_headroom | at least 0.1 V | 0.318 V | slow |
 | duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 48.5 to 53.1% | slow, 1.08 V, -20 C |
-| supply_coefficient_code0, kv fitted by the trim bench at 27 C | within 0.06 per volt | 0.0218 to 0.0336 per volt | fast |
-| supply_coefficient_code62 | within 0.06 per volt | 0.0130 to 0.0272 per volt | fast |
+| supply_coefficient_code0, kv fitted by the trim bench at 27 C | within 0.06 per volt | 0.0218 to 0.0332 per volt | fast |
+| supply_coefficient_code62 | within 0.06 per volt | 0.0130 to 0.0273 per volt | fast |
 | saturation_margin, ring tail and cascode V_DS - V_DSsat, code 63 | at least 50 mV at 1.08 V | 67.5 mV | fast, 1.08 V |
-| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.622 to 0.810% | slow |
-| fit_step_31_32, from the fit bench's code terms, the bit-5 fault's target | 0.3 to 1.0% at typical | 0.739% | typical |
+| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.635 to 0.816% | slow |
+| delivered_model_agreement, the recorded parameter sets in tests/cases against every run of the trim bench | within 0.4% | -0.118 to +0.069% | fast |
+| fit_step_31_32, from the fit bench's code terms, the bit-5 fault's target | 0.3 to 1.0% at typical | 0.774% | typical |
 | enlow_clk | at most 10% of vdd | 0.0001% | fast |
 | enlow_current | at most 100 nA | 161 nA, missed and pending | fast |
 | standby_current, last 1 us of a 3 us standby | at most 8 uA | 4.59 uA | fast |
@@ -91,7 +92,7 @@ The design's own rows, in the same run, are below.
 | whole_phase, shortest clk phase over stops and wakes | at least 40% of the period | 47.5% | fast |
 | whole_phase_typ, the same at typical, the latch fault's target | at least 40% of the period | 48.6% | typical |
 
-Both stretch rows, drift and jitter, are met. signoff/pending lists what is not met or not built yet. The power-down current at fast is 161 nA against the project's row of 100 nA, since the stop latch's and wake logic's gates leak through their gates and gate-drain overlaps. Three attempts are recorded in runs/enlow_current and in Design failures, 9.5, the best of them 39.4 nA with thick-oxide gates, whose operating points ngspice could not find. The assembled macro's two rows have their locked limits copied, but its configuration does not exist yet. The planted faults and the rows that caught them were the bias start-up injector on the wrong node, in the schematic and the bias layout script (bias_start, 20.3 us at slow, and bias_block_start of the drawn bias's configuration, 20.3 us), the stop latch's clear on the wrong phase of the ring, in the schematic and the buffer layout script (whole_phase_typ, 2.1%), the FSM keeping the farther code (fsm_failures), one load segment shorted in the core layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the core layout script (fit_step_31_32, the model's step from code 31 to 32, -19.5%, and core_step_31_32 of the drawn core's configuration, -18.5 to -20.4%).
+Both stretch rows, drift and jitter, are met. signoff/pending lists what is not met or not built yet. The power-down current at fast is 161 nA against the project's row of 100 nA, since the stop latch's and wake logic's gates leak through their gates and gate-drain overlaps. Three attempts are recorded in runs/enlow_current and in Design failures, 9.5, the best of them 39.4 nA with thick-oxide gates, whose operating points ngspice could not find. The assembled macro's two rows have their locked limits copied, but its configuration does not exist yet. The planted faults and the rows that caught them were the bias start-up injector on the wrong node, in the schematic and the bias layout script (bias_start, 20.3 us at slow, and bias_block_start of the drawn bias's configuration, 20.3 us), the stop latch's clear on the wrong phase of the ring, in the schematic and the buffer layout script (whole_phase_typ, 2.1%), the FSM keeping the farther code (fsm_failures), one load segment shorted in the core layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the core layout script (fit_step_31_32, the model's step from code 31 to 32, -19.5% in that run and -19.4% with the settled plates in a development run, and core_step_31_32 of the drawn core's configuration, -18.5 to -20.4%).
 
 Each drawn block is signed off by its own configuration in the same run, with zero DRC errors, an LVS match and one row on the extracted block. The table below lists them. The pictures are drawn by `make layout-picture`.
 
@@ -107,7 +108,7 @@ Each drawn block is signed off by its own configuration in the same run, with ze
 
 ![Drawn buffer](doc/bluro_buffer.png)
 
-Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches, the saturation margin among them, at the crossings of process, supply, temperature, passives and rppd width on commit 351e9d7, before the header and the stop latch (runs/crossings.txt), and every row was met there. The closest were step_31_32 at 0.864% with ff transistors and slow passives, the saturation margin at 65.4 mV with ss transistors and fast passives at 1.08 V, and code 4 at 2.603 MHz at slow with the rppd 24 nm narrower. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets that the trim bench fitted in the CI run of commit e01235a, with the bias and buffer still schematics, and its largest step is 0.853% from code 0 to 1 at slow. Those sets are also the ones recorded in tests/cases for the FSM bench, and the fits of the run above were not recorded. The start-up times at reltol 1e-3 and 1e-5 agree within 0.14% with the three blocks extracted (runs/startup_reltol.txt, made by `make startup-reltol` on the working tree of commit 664ed16, whose circuits and start-up deck are those of d77a641).
+Three records come from make targets outside CI, each named with its own run. `make crossings` ran the block benches, the saturation margin among them, at the crossings of process, supply, temperature, passives and rppd width on commit 351e9d7, before the header and the stop latch (runs/crossings.txt), and every row was met there. The closest were step_31_32 at 0.864% with ff transistors and slow passives, the saturation margin at 65.4 mV with ss transistors and fast passives at 1.08 V, and code 4 at 2.603 MHz at slow with the rppd 24 nm narrower. runs/linearity.txt gives the model's frequency and step at all 64 codes from the parameter sets recorded in tests/cases, which the trim bench fitted in its run on commit ac10793, and its largest step is 0.864% from code 0 to 1 at slow. The FSM bench searches on the same sets. The start-up times at reltol 1e-3 and 1e-5 agree within 0.14% with the three blocks extracted (runs/startup_reltol.txt, made by `make startup-reltol` on the working tree of commit 664ed16, whose circuits and start-up deck are those of d77a641).
 
 ### 3.1 Simulation time
 

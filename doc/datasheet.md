@@ -44,7 +44,7 @@ The trim FSM `bluro_trim` has the pins below. The reference pin is named `refere
 | Pin | Direction | Function |
 |---|---|---|
 | clk | input | The macro's clk |
-| rst_n | input | Asynchronous reset, released synchronously. Sets the code register to the typical code (27) and clears done and fail |
+| rst_n | input | Asynchronous reset, released synchronously. Sets the code register to the typical code (26) and clears done and fail |
 | start | input | Taken through a two-flop synchroniser. Its rising edge starts a trim while idle and clears done and fail, so start may be a pulse of at least one clk cycle or a level held until done; holding it does not begin another trim |
 | reference | input | Tester reference, 32.768 kHz, asynchronous to clk |
 | code_in[11:0] | input | Stored word: the code in bits 5 to 0 and its complement in bits 11 to 6 |
@@ -69,21 +69,22 @@ The process corners are those of the kit: typical (tt), slow (ss MOS with the sl
 
 ## 5 Electrical characteristics
 
-The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit d77a641 (`signoff run signoff/bluro.toml`), in which the bias, core and buffer are extracted from their layouts and the wiring between them is an estimate. The model column's frequencies and steps evaluate the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in the CI run of commit e01235a, when the bias and buffer were still schematics, so they lie about 0.2% above the transistor column's frequencies. Its search, step from code 31 to 32 and agreement rows come from the trim bench of the d77a641 run, which fits the drawn blocks. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
+The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit d77a641 (`signoff run signoff/bluro.toml`), in which the bias, core and buffer are extracted from their layouts and the wiring between them is an estimate. The rows of the trim bench (search, trimmed error, trimmed frequency, drift, supply coefficient and both agreement rows) come instead from its run on commit ac10793 (`signoff sim signoff/bluro.toml trim`, with the same extracted blocks). The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which that trim bench run fitted. Both agreement rows are for those sets, which are the fit of the same run, so their figures are equal. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
 
 | Characteristic | Conditions | Limit | Transistors | Model |
 |---|---|---|---|---|
-| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 2.994 MHz | 3.001 MHz (a fitted point) |
-| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.106 MHz | 2.109 MHz |
-| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.716 to 0.865% | 0.720 to 0.853% |
-| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.704 to 0.774% | 0.622 to 0.810% |
-| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.494 to 0.541% | 0.501 to 0.582% |
-| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | -0.312 to +0.223% |
-| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | -0.339 to +0.245% | |
-| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.71 to +0.93% | |
-| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.39 to +0.83% | |
-| Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.013 to 0.034 per volt | |
-| Model against transistors, same code | every run the fit did not use | within 0.4% | | -0.107 to +0.064% |
+| Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 2.994 MHz | 2.991 MHz (a fitted point) |
+| Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.106 MHz | 2.106 MHz |
+| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.716 to 0.865% | 0.710 to 0.864% |
+| Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.704 to 0.774% | 0.635 to 0.816% |
+| Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.494 to 0.541% | 0.495 to 0.590% |
+| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | +0.077 to +0.282% |
+| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | +0.066 to +0.234% | |
+| Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.32 to +0.87% | |
+| Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.49 to +0.81% | |
+| Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.013 to 0.033 per volt | |
+| Model against transistors, same code | every run of the trim bench that the fit did not use | within 0.4% | | -0.118 to +0.069% |
+| Recorded parameter sets against transistors, same code | every run of the trim bench, code 0 at each corner's own supply and temperature among them | within 0.4% (own limit) | | -0.118 to +0.069% |
 | Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | 2.599 MHz | |
 | Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | 2.494 MHz | |
 | Oscillation, 40 mismatch samples, codes 0 and 63 | slow, 1.08 V, -20 C | every sample | every sample | |
@@ -101,7 +102,7 @@ The table below gives each characteristic from transistors and from the model wh
 | Tail and cascode saturation margin | code 63, 1.08 V | at least 50 mV (own limit) | 67.5 mV | |
 | Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | 129 ps | |
 
-The trimmed code was 27 at tt, 7 at slow and 52 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.034 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V, and misses the project's own row there (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one, and a run of 13 periods reads up to 0.3% above the settled frequency at low codes while the off trim plates settle (Design failures, 8.7).
+The trimmed code was 26 at tt, 7 at slow and 52 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.034 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V, and misses the project's own row there (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one. The trim bench starts the off trim plates at their running level and reads settled frequencies, while the other benches start them at 0 V, and their runs of 13 periods read up to 0.3% above the settled frequency at low codes (Design failures, 8.7 and 11.1).
 
 The plot below gives the model's frequency against code at 1.2 V and 27 C at the three corners (`make plots`, from runs/linearity.txt).
 
@@ -119,7 +120,7 @@ Start-up after a 1 us supply ramp at code 63, from the startup bench's runs in t
 
 The macro is trimmed once at test, at 1.2 V and 27 C, with the trim FSM on the same die. The code that the search finds is stored with its complement in the microcontroller's non-volatile memory and reloaded after every reset. The steps are below.
 
-1. Power the part at 1.2 V and 27 C, hold en high and release rst_n. The code register holds the typical code (27), so the clock runs near 2.56 MHz at typical while untrimmed.
+1. Power the part at 1.2 V and 27 C, hold en high and release rst_n. The code register holds the typical code (26), so the clock runs near 2.56 MHz at typical while untrimmed.
 2. Drive `reference` with a 32.768 kHz square wave whose frequency is within 0.01% of nominal. The reference's error moves the trimmed frequency by the same fraction, and a reference that is off by more than the trim range in the direction of the part's own error passes unflagged, so its accuracy is a test condition.
 3. Raise start while the FSM is idle, as a pulse of at least one clk cycle or a level held until done. A trim begins on the rising edge of start, taken through a two-flop synchroniser, and holding start high does not begin another trim. Start clears done and fail. The FSM counts clk cycles over 32 reference periods (976.6 us), where 2500 counts mean 2.56 MHz and one count is 0.04%. It tries each bit from t5 down, then measures the final code and its neighbour across the target, keeps the nearer, and measures that code once more.
 4. Wait for done. A trim takes at most nine windows, 298 reference periods (9.1 ms) from start to done. A stopped clock never sets done, so the tester must apply its own time-out, 12 ms being enough, and reject a part that misses it.
@@ -177,7 +178,7 @@ The views below are delivered with the macro.
 |---|---|---|
 | Transistor netlist | cir/bluro.spice with cir/bluro_bias.spice, cir/bluro_core.spice, cir/bluro_buffer.spice and their leaf files | Simulation of the whole macro |
 | Block layouts | build/layout/bluro_bias.gds, bluro_core.gds and bluro_buffer.gds, written by `make layout` | Placement of the three blocks, and their extraction by sign-off |
-| Real-number model | model/bluro.sv with a parameter file per corner (tests/cases/model_tt.par, model_slow.par, model_fast.par) | Simulation of the clock in the microcontroller's logic benches |
+| Real-number model | model/bluro.sv with a parameter file per corner (tests/cases/model_tt.par, model_slow.par, model_fast.par), recorded from the trim bench's run on commit ac10793 | Simulation of the clock in the microcontroller's logic benches |
 | Trim FSM | rtl/bluro_trim.sv | Synthesis with the microcontroller's logic, or the hardened block from `make flow` (build/flow) |
 
 The model gives clk from the code, supply and temperature, stops it at the end of a high phase when en falls or stby rises, and starts it again after the wake-up delays wake_pd (from en) and wake_sb (from stby), which the trim bench measures on transistors at each corner. Its equation is below, with the parameters of section 5.
@@ -187,6 +188,6 @@ f = f0 (1 + kv dV + kv2 dV^2) (1 + k1 dT + k2 dT^2) (1 + kvt dV dT + kvtt dV dT^
 x = sum of b_i c_i over the six bits,  dV = V - 1.2,  dT = T - 27
 ```
 
-Here b_i is bit i of the code and c_i the capacitance of bit i relative to the code-0 load, and each supply and temperature coefficient k stands for k + kx x, so the law moves with the switched load. At each corner the trim bench fits f0, c0 to c5 and a5 from code 0, the six single-bit codes and code 62 at 1.2 V and 27 C, and the law at codes 0 and 62 from runs at 1.08 and 1.32 V (27 C), -20 and 85 C (1.2 V), 1.26 V with 85 C and 1.14 V with -20 C. The model's ports are real vdd and temp, en, stby, trim[5:0] and clk. Outside 1.08 to 1.32 V or -20 to 85 C it reports an error and drives clk to x. Its first clk edge after en comes wake_pd after en rises, the time to the first rising edge, while full swing after a supply ramp takes the start-up time of section 5.
+Here b_i is bit i of the code and c_i the capacitance of bit i relative to the code-0 load, and each supply and temperature coefficient k stands for k + kx x, so the law moves with the switched load. At each corner the trim bench fits f0, c0 to c5 and a5 from code 0, the six single-bit codes and code 62 at 1.2 V and 27 C, and the law at codes 0 and 62 from runs at 1.08 and 1.32 V (27 C), -20 and 85 C (1.2 V), 1.26 V with 85 C and 1.14 V with -20 C. Its runs start the off trim plates at their running level, so the model gives the settled frequency. The recorded sets agree with all 117 transistor runs of that bench within -0.118 to +0.069% (section 5), and every sign-off run holds them to 0.4% of the bench's runs in the row delivered_model_agreement. The model's ports are real vdd and temp, en, stby, trim[5:0] and clk. Outside 1.08 to 1.32 V or -20 to 85 C it reports an error and drives clk to x. Its first clk edge after en comes wake_pd after en rises, the time to the first rising edge, while full swing after a supply ramp takes the start-up time of section 5.
 
 The macro has no Liberty view, because it is an analog oscillator. Its timing toward the logic is the clk period of section 5.

@@ -172,7 +172,7 @@ With 80 kOhm loads and a W/L of 20 in the pairs, the trim bench at fast (schemat
 The clk edges take about a nanosecond and fall between solver steps of up to 3 ns, so the periods read from clk scattered by about 0.4 ns at reltol 1e-3. At typical this moved the step from code 0 to 1 by up to 0.05 points between runs. The frequency is now taken at the rising zero crossings of the ring's differential output, which clk follows one for one and whose periods scatter by about 0.02 ns.
 
 ### 8.7 The trim plates settle over microseconds
-In a 12 us run of the extracted core with the first loads of 8.4, at typical and code 0, the period grew from 309.2 to 311.3 ns with a time constant of about 1.5 us, and code 63 did not move. The plates of the off trim switches start from the operating point at 0 V, swing below vss with the output, and the off switch conducts on each negative swing until the plate has moved up. The ring now starts from outputs 0.23 and 0.33 V below the rail, near its running level, which cut the drift over 8 us from 0.7% to 0.4% (schematic macro at typical and code 0). A frequency run of 13 periods therefore reads up to about 0.3% above the settled frequency at low codes, in the trim bench and in the steps and range benches alike. The steps are hardly moved, since code 0 and code 1 drift together. With the first loads of 8.4 the step from code 0 to 1 on the extracted core at typical read 0.986% after 13 periods and 0.964% after 38.
+In a 12 us run of the extracted core with the first loads of 8.4, at typical and code 0, the period grew from 309.2 to 311.3 ns with a time constant of about 1.5 us, and code 63 did not move. The plates of the off trim switches start from the operating point at 0 V, swing below vss with the output, and the off switch conducts on each negative swing until the plate has moved up. The ring now starts from outputs 0.23 and 0.33 V below the rail, near its running level, which cut the drift over 8 us from 0.7% to 0.4% (schematic macro at typical and code 0). A frequency run of 13 periods therefore reads up to about 0.3% above the settled frequency at low codes, in the trim bench and in the steps and range benches alike. The steps are hardly moved, since code 0 and code 1 drift together. With the first loads of 8.4 the step from code 0 to 1 on the extracted core at typical read 0.986% after 13 periods and 0.964% after 38. The trim bench now starts the off plates at their running level (11.1), and the other benches still read their 13 periods from plates at 0 V.
 
 ### 8.8 CI over its CPU budget again
 The clean-clone CI run of commit a586ad0 met every row but took 215.6 CPU minutes and 37.5 minutes on 8 cores, over the budget of 180. A transient of the second cut costs about 30% more CPU per simulated microsecond than one of the first cut (3.2 against 2.5 s in the CI runs of commits a586ad0 and fd35eed). The last eight minutes of that run shared the machine with a crossings run.
@@ -278,3 +278,12 @@ Every row of signoff/bluro.toml now runs with the bias, core and buffer extracte
 | standby_current_typ | 3.016 to 3.031 | 3.034 to 3.052 | 0.71 |
 | wake_standby | 0.3422 to 0.7567 | 0.3793 to 0.6182 | 46.73 |
 | whole_phase | 46.47 to 49.67 | 47.53 to 49.03 | 5.50 |
+
+## 11 Model view
+
+### 11.1 Recorded model sets above the drawn macro
+The parameter sets in tests/cases, which the datasheet delivers as the model view, were recorded from the trim bench of the clean-clone CI run of commit e01235a, when the bias and buffer were still schematics, and were not compared with transistors after that. Drawing the two blocks lowered the frequency by 0.1 to 0.3% (10.6). The trim bench's runs also started the off trim plates from the operating point at 0 V and read high at low codes while the plates pumped up (8.7). In 30 us development runs of code 0 on the extracted macro started that way, the frequency fell from 3.08747 MHz between 2.5 and 4.5 us to 3.08492 MHz between 14 and 30 us at typical, and from 3.57157 to 3.56527 MHz at fast, 1.32 V and 85 C. The row model_agreement saw neither offset, because it compares the bench's fit only with other runs of the same bench, which share both. Fix: every frequency run of the trim bench starts each off plate at the outputs' level, vdd - 0.28 V, and takes the plate nets from the netlist. The same development runs then read 3.08450 MHz at typical and 3.56532 MHz at fast from 2.5 us on, within 0.002% in every later window, and plates started at vdd/2 moved typical by 0.003%. A new row, delivered_model_agreement, compares the corner's recorded set with every transistor run of the trim bench. On commit ac10793, which has the settled start, it missed with the old sets: 15 of 117 values lay outside 0.4%, up to +0.584% at fast, and code 0 read +0.353% at typical (1.2 V, 27 C), +0.174% at slow (1.08 V, -20 C) and +0.566% at fast (1.32 V, 85 C). The sets that the same run fitted are now recorded in tests/cases and meet it at -0.118 to +0.069%.
+
+The first version of the settled start named all 36 plate nets in a fixed list. Under the planted bit-5 fault the extracted core has no bit-5 plate nets, ngspice stopped on the .ic of a missing net, and the fault's fit bench ended in an error instead of a figure (development run), so the plate nets are now read from the netlist.
+
+The settled sets moved the typical trim from code 27 to 26, where the model runs 0.28% above 2.56 MHz and code 27 0.36% below it. The fsm bench's reset case, which requires the reset code to be a trim of the typical set, then failed, so the trim FSM's reset code is now 26.
