@@ -38,7 +38,7 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of commit d77a641 on 2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The seven planted faults were caught and the 267 own tests passed. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. The rows of the trim bench (search_error, trimmed_error, vt_error, drift, model_agreement, delivered_model_agreement, the two supply coefficients and model_step_31_32), fit_step_31_32 and the flow's hold slack come instead from `signoff sim signoff/bluro.toml` on commit ac10793 (trim and fit) and on the reset code 26 (flow), because the trim bench now starts the off trim plates settled and the trim FSM's reset code moved with it (Design failures, 11.1). Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
+The figures below come from the clean-clone CI run of commit 34b315b on 2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The seven planted faults were caught and the 267 own tests passed. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the clean-clone CI run of commit d77a641 only the rows of the trim bench and the fit bench and the flow's two slacks moved, because the trim bench now starts the off trim plates at their running level and the trim FSM's reset code moved to 26 with the typical trim (Design failures, 11.1). Every other figure is unchanged. Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -92,7 +92,7 @@ The design's own rows, in the same run, are below.
 | whole_phase, shortest clk phase over stops and wakes | at least 40% of the period | 47.5% | fast |
 | whole_phase_typ, the same at typical, the latch fault's target | at least 40% of the period | 48.6% | typical |
 
-Both stretch rows, drift and jitter, are met. signoff/pending lists what is not met or not built yet. The power-down current at fast is 161 nA against the project's row of 100 nA, since the stop latch's and wake logic's gates leak through their gates and gate-drain overlaps. Three attempts are recorded in runs/enlow_current and in Design failures, 9.5, the best of them 39.4 nA with thick-oxide gates, whose operating points ngspice could not find. The assembled macro's two rows have their locked limits copied, but its configuration does not exist yet. The planted faults and the rows that caught them were the bias start-up injector on the wrong node, in the schematic and the bias layout script (bias_start, 20.3 us at slow, and bias_block_start of the drawn bias's configuration, 20.3 us), the stop latch's clear on the wrong phase of the ring, in the schematic and the buffer layout script (whole_phase_typ, 2.1%), the FSM keeping the farther code (fsm_failures), one load segment shorted in the core layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the core layout script (fit_step_31_32, the model's step from code 31 to 32, -19.5% in that run and -19.4% with the settled plates in a development run, and core_step_31_32 of the drawn core's configuration, -18.5 to -20.4%).
+Both stretch rows, drift and jitter, are met. signoff/pending lists what is not met or not built yet. The power-down current at fast is 161 nA against the project's row of 100 nA, since the stop latch's and wake logic's gates leak through their gates and gate-drain overlaps. Three attempts are recorded in runs/enlow_current and in Design failures, 9.5, the best of them 39.4 nA with thick-oxide gates, whose operating points ngspice could not find. The assembled macro's two rows have their locked limits copied, but its configuration does not exist yet. The planted faults and the rows that caught them were the bias start-up injector on the wrong node, in the schematic and the bias layout script (bias_start, 20.3 us at slow, and bias_block_start of the drawn bias's configuration, 20.3 us), the stop latch's clear on the wrong phase of the ring, in the schematic and the buffer layout script (whole_phase_typ, 2.1%), the FSM keeping the farther code (fsm_failures), one load segment shorted in the core layout script (LVS), and the bit-5 capacitor plate on vss in the schematic and the core layout script (fit_step_31_32, the model's step from code 31 to 32, -19.4%, and core_step_31_32 of the drawn core's configuration, -18.5 to -20.4%).
 
 Each drawn block is signed off by its own configuration in the same run, with zero DRC errors, an LVS match and one row on the extracted block. The table below lists them. The pictures are drawn by `make layout-picture`.
 
@@ -112,28 +112,28 @@ Three records come from make targets outside CI, each named with its own run. `m
 
 ### 3.1 Simulation time
 
-The CI run above took 29.7 minutes on 8 cores and 150.6 CPU minutes (user 149.5 and system 1.2 of `time bash .ci/run`), within the budget of 180 CPU minutes, with nothing else running on the machine. That is 16% under the bound, not the 20% aimed at. The clean-clone CI run of commit 3db30d7, which changes only documents, plots and the wording of `make results`, gave a values.csv identical to that of d77a641 and the same verdicts, with no operating point needing source stepping, but took 33.0 minutes and 173.1 CPU minutes (user 171.7 and system 1.4), every part 10 to 30% slower on the same transients with nothing else running. So on this machine the run lies between 4% and 16% under the bound, and not 20% under. The figure depends on the machine's state: the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, took 157.1 CPU minutes on this machine, while the run of commit f3afc8b, with the same benches and circuits, took 116.3 on a day when every part ran about a quarter faster. Against ecd9728 on the same machine, the three extracted blocks cost the macro's benches little, because every ring deck now starts its two latches in their run states and its operating point converges without source stepping (Design failures, 10.5). The clean-clone CI run of commit 664ed16, without that, took 177.9 CPU minutes. The new configurations, the fit bench and the bit-5 fault's rerun of it add about 6.5 minutes, and aiming the latch fault at the phases bench at typical alone saves 11.7. The table below shows where the time went in the three runs, of which 3db30d7 ran the same transients as d77a641. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
+The CI run above took 30.2 minutes on 8 cores and 153.0 CPU minutes (user 151.8 and system 1.2 of `time bash .ci/run`), with nothing else running on the machine. That is 15% under the budget of 180 CPU minutes, not the 20% aimed at. It ran the same 502 transients, 4792 us in all, as the clean-clone CI runs of commits d77a641 and 3db30d7, which took 150.6 and 173.1 CPU minutes on the same machine, so the run lies between 4% and 16% under the bound with the machine's state. The table below shows where the time went in the three runs. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
 
-| Part | Transients, ecd9728 | Simulated (us) | CPU minutes | Transients, d77a641 | Simulated (us) | CPU minutes | CPU minutes, 3db30d7 |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| mc_range | 160 | 852 | 30.1 | 160 | 852 | 31.7 | 36.7 |
-| mc_cold | 80 | 772 | 31.2 | 80 | 772 | 28.5 | 31.3 |
-| trim | 122 | 640 | 24.2 | 123 | 644 | 24.3 | 28.3 |
-| phases | 12 | 388 | 19.1 | 12 | 388 | 21.2 | 23.1 |
-| startup | 12 | 396 | 12.7 | 12 | 396 | 11.9 | 15.6 |
-| steps | 18 | 96 | 3.7 | 18 | 96 | 3.8 | 4.0 |
-| enlow | 6 | 120 | 4.1 | 6 | 120 | 4.0 | 5.6 |
-| osc, current, duty | 14 | 74 | 3.2 | 14 | 74 | 2.7 | 3.0 |
-| fit | | | | 8 | 38 | 1.6 | 2.2 |
-| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 2.7 | 15 | 353 | 2.9 | 3.4 |
-| fsm, flow | 0 | 0 | 4.0 | 0 | 0 | 3.2 | 4.1 |
-| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.5 | 6 | 39 | 1.3 | 1.5 |
-| bias configuration (bias bench, DRC, LVS) | | | | 6 | 249 | 0.6 | 0.6 |
-| buffer configuration (duty bench, DRC, LVS) | | | | 6 | 32 | 1.0 | 1.0 |
-| fault latch_clear_phase | 12 | 388 | 18.5 | 4 | 129 | 6.8 | 7.1 |
-| fault trim_bit5_plate (core step, and fit in d77a641) | 6 | 39 | 1.1 | 20 | 113 | 4.0 | 4.0 |
-| faults bias_no_startup, fsm_farther, layout_load_short | 6 | 249 | 0.8 | 12 | 498 | 1.3 | 1.4 |
-| Total | 469 | 4405 | 157.1 | 502 | 4792 | 150.6 | 173.1 |
+| Part | Transients | Simulated (us) | CPU minutes, 34b315b | CPU minutes, d77a641 | CPU minutes, 3db30d7 |
+|---|---:|---:|---:|---:|---:|
+| mc_range | 160 | 852 | 31.2 | 31.7 | 36.7 |
+| mc_cold | 80 | 772 | 31.2 | 28.5 | 31.3 |
+| trim | 123 | 644 | 24.9 | 24.3 | 28.3 |
+| phases | 12 | 388 | 21.2 | 21.2 | 23.1 |
+| startup | 12 | 396 | 11.9 | 11.9 | 15.6 |
+| steps | 18 | 96 | 3.4 | 3.8 | 4.0 |
+| enlow | 6 | 120 | 4.1 | 4.0 | 5.6 |
+| osc, current, duty | 14 | 74 | 2.7 | 2.7 | 3.0 |
+| fit | 8 | 38 | 1.7 | 1.6 | 2.2 |
+| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 2.7 | 2.9 | 3.4 |
+| fsm, flow | 0 | 0 | 2.7 | 3.2 | 4.1 |
+| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.3 | 1.3 | 1.5 |
+| bias configuration (bias bench, DRC, LVS) | 6 | 249 | 0.7 | 0.6 | 0.6 |
+| buffer configuration (duty bench, DRC, LVS) | 6 | 32 | 1.0 | 1.0 | 1.0 |
+| fault latch_clear_phase | 4 | 129 | 7.0 | 6.8 | 7.1 |
+| fault trim_bit5_plate (core step and fit) | 20 | 113 | 3.9 | 4.0 | 4.0 |
+| faults bias_no_startup, fsm_farther, layout_load_short | 12 | 498 | 1.5 | 1.3 | 1.4 |
+| Total | 502 | 4792 | 153.0 | 150.6 | 173.1 |
 
 Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the fit bench's model step at typical and by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which take trtol 4 (Design failures, 9.6), and the trim bench runs its points one at a time.
 

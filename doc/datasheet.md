@@ -69,7 +69,7 @@ The process corners are those of the kit: typical (tt), slow (ss MOS with the sl
 
 ## 5 Electrical characteristics
 
-The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit d77a641 (`signoff run signoff/bluro.toml`), in which the bias, core and buffer are extracted from their layouts and the wiring between them is an estimate. The rows of the trim bench (search, trimmed error, trimmed frequency, drift, supply coefficient and both agreement rows) come instead from its run on commit ac10793 (`signoff sim signoff/bluro.toml trim`, with the same extracted blocks). The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which that trim bench run fitted. Both agreement rows are for those sets, which are the fit of the same run, so their figures are equal. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
+The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit 34b315b (`signoff run signoff/bluro.toml`), in which the bias, core and buffer are extracted from their layouts and the wiring between them is an estimate. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in its run on commit ac10793 (`signoff sim signoff/bluro.toml trim`). The trim bench of the CI run fitted the same sets again, digit for digit, so both agreement rows are for the recorded sets and their figures are equal. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
 
 | Characteristic | Conditions | Limit | Transistors | Model |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ The plot below gives the model's frequency against code at 1.2 V and 27 C at the
 
 ![Frequency against code](frequency_code.png)
 
-The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the clean-clone CI run of commit d77a641.
+The trimmed frequency on transistors over supply and temperature is below. It comes from the trim bench's runs in the same CI run.
 
 ![Trimmed frequency](trimmed_frequency.png)
 
@@ -132,7 +132,7 @@ Start and load are ignored while a trim runs, and a reset at any time returns th
 
 ## 7 Standby and power-down
 
-The macro has three states, set by en and stby as below. The currents and wake-up times are the worst over the corners in the CI run of section 5 (d77a641), at codes 0 and 63.
+The macro has three states, set by en and stby as below. The currents and wake-up times are the worst over the corners in the CI run of section 5 (34b315b), at codes 0 and 63.
 
 | en | stby | State | Bias | Ring and buffer | clk | Supply current | Wake-up to full swing |
 |---|---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ The buffer is drawn by layout/bluro_buffer.py in two rows of transistor pairs th
 
 Each block has its own sign-off configuration (signoff/bluro_bias.toml, signoff/bluro_buffer.toml and signoff/bluro_core.toml), which runs DRC, LVS and extraction and one row on that block. Every block labels its ports and the inner nets that the benches probe on Metal2. The wiring between the blocks is still an estimate, the 10 fF on each buffer input in cir/bluro.spice.
 
-The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.116 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), from the flow bench of the clean-clone CI run of commit d77a641. A development run of `make flow` on the same logic placed 644 cells.
+The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.117 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), and it holds 628 cells, from the flow bench of the clean-clone CI run of commit 34b315b.
 
 ## 9 Integration views
 
