@@ -128,7 +128,7 @@ The macro is trimmed once at test, at 1.2 V and 27 C, with the trim FSM on the s
 6. Read trim[5:0] and store the word {~trim, trim}, the complement in bits 11 to 6, in non-volatile memory.
 7. After every reset or power cycle, drive code_in with the stored word and assert load while the FSM is idle. A word whose upper half is the complement of its lower half enters the code register within one clk cycle, with done set and fail clear. An unwritten word (all ones) or any other word that does not check leaves the register at its code and sets done and fail, so the firmware can tell an untrimmed part.
 
-Start and load are ignored while a trim runs, and a reset at any time returns the FSM to idle with the typical code. stby must stay low during a trim: a standby that stops the clock within a counting window spoils that window's count, and the trim then ends with fail set (the fsm bench's standby cases at three corners).
+Start and load are ignored while a trim runs, and a reset at any time returns the FSM to idle with the typical code. stby must stay low during a trim. A standby within a counting window shortens that window's count, and the trim can still end with fail clear, at the same or a neighbouring code, because fail judges only the latched code's last window.
 
 ## 7 Standby and power-down
 
@@ -150,7 +150,7 @@ The plot below shows a standby at code 0 at typical from the phases bench of the
 
 The power-down current misses the project's own row of 100 nA at fast, 85 C and 1.32 V, where the control gates of the stop latch and the wake logic add gate and overlap leakage (Design failures, 9.5). The row stands in signoff/pending with its three recorded attempts. In development runs of the schematic macro the header drops 3.4 mV at slow, 1.08 V and -20 C and 4.0 mV at typical while the ring runs, and leaks 9.9 nA when off at fast, 85 C and 1.32 V (Design failures, 9.1).
 
-The trim FSM runs on clk, so it is frozen in standby and power-down, and it keeps its code register while the rail stays up. A trim window that a standby interrupts ends with fail set (section 6).
+The trim FSM runs on clk, so it is frozen in standby and power-down, and it keeps its code register while the rail stays up. A standby during a trim can end it with fail clear (section 6).
 
 ## 8 Layout
 
