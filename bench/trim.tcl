@@ -365,6 +365,19 @@ proc frequency {code {vdd 1.2} {temp 27}} {
     return $::measured($code,$vdd,$temp)
 }
 
+# Prints a parameter set's frequency beside the transistor run's at each
+# point {code vdd temp} and gives each deviation as the named figure.
+proc compare_model {parameters label figure_name points} {
+    foreach point $points {
+        lassign $point code vdd temp
+        set transistor_hz [frequency $code $vdd $temp]
+        set model_hz [fit::frequency $parameters $code $vdd $temp]
+        puts [format "code %d at %s V, %s C: %s %.6f MHz, transistors %.6f MHz" \
+            $code $vdd $temp $label [expr {$model_hz / 1e6}] [expr {$transistor_hz / 1e6}]]
+        figure $figure_name [measure::deviation $model_hz $transistor_hz]
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Search of the trim FSM on the model
 # ----------------------------------------------------------------------------
@@ -538,27 +551,14 @@ if {[catch {
             }
         }
     }
-    foreach point $checks {
-        lassign $point check vdd temp
-        set transistor_hz [frequency $check $vdd $temp]
-        set model_hz [fit::frequency $parameters $check $vdd $temp]
-        puts [format "code %d at %s V, %s C: model %.6f MHz, transistors %.6f MHz" \
-            $check $vdd $temp [expr {$model_hz / 1e6}] [expr {$transistor_hz / 1e6}]]
-        figure model_error_pct [measure::deviation $model_hz $transistor_hz]
-    }
+    compare_model $parameters model model_error_pct $checks
 
     # The corner's recorded parameter set, the model view delivered with the
     # macro, against every transistor run of this bench
     set delivered_file [file join $root tests cases model_$corner.par]
     set delivered [fit::read_parameters $delivered_file]
-    foreach key [lsort -dictionary [array names ::measured]] {
-        lassign [split $key ,] point_code vdd temp
-        set transistor_hz [frequency $point_code $vdd $temp]
-        set model_hz [fit::frequency $delivered $point_code $vdd $temp]
-        puts [format "code %d at %s V, %s C: recorded set %.6f MHz, transistors %.6f MHz" \
-            $point_code $vdd $temp [expr {$model_hz / 1e6}] [expr {$transistor_hz / 1e6}]]
-        figure delivered_error_pct [measure::deviation $model_hz $transistor_hz]
-    }
+    compare_model $delivered "recorded set" delivered_error_pct \
+        [lmap key [lsort -dictionary [array names ::measured]] {split $key ,}]
 } message]} {
     puts stderr $message
     exit 1
