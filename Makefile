@@ -7,7 +7,7 @@ CONFIG  := signoff/bluro.toml
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 PYTHON  ?= $(PYTHON_EXE)
 
-.PHONY: run test signoff own-tests pending results layout layout-picture startup-reltol crossings linearity fsm flow plots clean
+.PHONY: run test signoff own-tests pending results layout layout-picture latchup startup-reltol crossings linearity fsm flow plots clean
 
 # ----------------------------------------------------------------------------
 # Whole macro at typical: frequency at codes 4 and 59, supply current
@@ -62,6 +62,14 @@ layout: $(BLOCKS:%=layout-%)
 
 layout-%:
 	$(call DRAW,$*)
+
+# Latch-up tie distances of each drawn block, each part of its active held
+# to LU.a and LU.b, which the kit's main deck holds to whole shapes only
+latchup: layout
+	@status=0; \
+	for block in $(BLOCKS); do \
+	  echo "$$block"; $(PYTHON) tests/latchup.py build/layout/$$block.gds $$block || status=1; \
+	done; exit $$status
 
 # Writes the committed picture of each block, doc/BLOCK.png
 layout-picture:

@@ -474,6 +474,14 @@ def stack(x, stage):
     via('Metal2', 'Metal3', x_ncas[1], y_gate)
     vwire('Metal3', x_ncas[1], y_gate, NCAS_Y)
     via('Metal2', 'Metal3', x_ncas[1], NCAS_Y)
+
+    # substrate tie beside the cascode, whose top is 23.6 from the vss ties
+    # under the tail and must come within 20 of one (LU.b), in Metal3 to vss
+    x_tie, y_tie = cascode.box.right + 1.5, CAS_Y + CAS_W / FINGERS / 2
+    ptap(x_tie, y_tie)
+    via('Metal1', 'Metal3', x_tie, y_tie)
+    vwire('Metal3', x_tie, y_tie, VSS_Y)
+    via('Metal2', 'Metal3', x_tie, VSS_Y)
     return [pin.center().x for pin in cascode.pins[0::2]]
 
 

@@ -154,7 +154,7 @@ The trim FSM runs on clk, so it is frozen in standby and power-down, and it keep
 
 ## 8 Layout
 
-The core (ring, loads, tail capacitors, trim arrays and the load-rail header) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 202.2 by 224.1 um (45313 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, and each pair is drawn as interdigitated halves. Each stage's cascode sits directly over its own tail, with the short node between them in Metal1. The six output loads are identical columns in one orientation, each under its output, holding its fixed MIM, its trim array and its PMOS gate capacitor in an n-well of its own tied to that output. Sign-off of the drawn core shows zero DRC errors and an LVS match.
+The core (ring, loads, tail capacitors, trim arrays and the load-rail header) is drawn by one script from the kit's PCells, layout/bluro_core.py, which `make layout` runs into build/layout/bluro_core.gds. It measures 202.2 by 224.1 um (45313 um2). The twelve load halves sit in one common-centroid row, p1 n1 p2 n2 p3 n3 n3 p3 n2 p2 n1 p1, with a dummy at each end, and each pair is drawn as interdigitated halves. Each stage's cascode sits directly over its own tail, with the short node between them in Metal1. The substrate ties lie on the vss line under the tails and beside each cascode, so that every part of the core's N+ active is within the 20 um of LU.b. The six output loads are identical columns in one orientation, each under its output, holding its fixed MIM, its trim array and its PMOS gate capacitor in an n-well of its own tied to that output. Sign-off of the drawn core shows zero DRC errors and an LVS match.
 
 ![Drawn core](bluro_core.png)
 
@@ -166,7 +166,7 @@ The buffer is drawn by layout/bluro_buffer.py in two rows of transistor pairs th
 
 ![Drawn buffer](bluro_buffer.png)
 
-Each block has its own sign-off configuration (signoff/bluro_bias.toml, signoff/bluro_buffer.toml and signoff/bluro_core.toml), which runs DRC, LVS and extraction and one row on that block. Every block labels its ports and the inner nets that the benches probe on Metal2. The wiring between the blocks is still an estimate, the 10 fF on each buffer input in cir/bluro.spice.
+Each block has its own sign-off configuration (signoff/bluro_bias.toml, signoff/bluro_buffer.toml and signoff/bluro_core.toml), which runs DRC, LVS and extraction and one row on that block. The kit's main DRC deck holds the latch-up rule LU.b to whole active shapes, so `make latchup` holds each part of every block's active to LU.a and LU.b (each part of P+ active in an n-well within 20 um of a tie of that well, and of N+ active in the substrate within 20 um of a substrate tie), and all three blocks pass it. Every block labels its ports and the inner nets that the benches probe on Metal2. The wiring between the blocks is still an estimate, the 10 fF on each buffer input in cir/bluro.spice.
 
 The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.117 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), and it holds 628 cells, from the flow bench of the clean-clone CI run of commit 34b315b.
 

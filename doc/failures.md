@@ -279,6 +279,9 @@ Every row of signoff/bluro.toml now runs with the bias, core and buffer extracte
 | wake_standby | 0.3422 to 0.7567 | 0.3793 to 0.6182 | 46.73 |
 | whole_phase | 46.47 to 49.67 | 47.53 to 49.03 | 5.50 |
 
+### 10.7 Cascodes out of the substrate ties' reach
+Each stage's cascode sits over its tail, and the core's substrate ties were all on the vss line under the tails, 23.6 um below the top of each cascode. A KLayout check of LU.b part by part (each part of N+Activ outside NWell within 20 um of a substrate tie) flagged the three cascodes of commit d924b86 at x = 84.81, 110.85 and 136.89 um, y = 18.6 um. The kit's main deck, which signoff's drc runs, holds LU.b to whole active shapes and passed them, since each cascode's active reaches within 20 um of a tie at its foot. Fix: a substrate tie beside each cascode, 1.5 um right of it at its mid-height, strapped in Metal3 down to the vss line. `make latchup` (tests/latchup.py, run on every drawn block by the own tests) holds each part of each block's active to LU.a and LU.b, and the planted fault core_cascode_tie, the core without these ties, is caught by it with three LU.b markers.
+
 ## 11 Model view
 
 ### 11.1 Recorded model sets above the drawn macro
