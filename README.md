@@ -38,20 +38,20 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of commit 34b315b on 2026-12-22 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The seven planted faults were caught and the 267 own tests passed. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the clean-clone CI run of commit d77a641 only the rows of the trim bench and the fit bench and the flow's two slacks moved, because the trim bench now starts the off trim plates at their running level and the trim FSM's reset code moved to 26 with the typical trim (Design failures, 11.1). Every other figure is unchanged. Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
+The figures below come from the clean-clone CI run of commit 667d8fc on 2026-12-24 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The eight planted faults were caught and the 283 own tests passed. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the clean-clone CI run of commit 34b315b, before the core's substrate ties beside the cascodes (Design failures, 10.7), no frequency, step, time, current or duty cycle moved by more than 0.13% of its value, the trimmed codes and the flow's figures are unchanged, and the rows near zero and the figures that the trim and fit benches fit moved by up to 2.5% of their own size. Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | osc_typ_code4 | at least 2.56 MHz | 2.994 MHz | typical |
 | osc_typ_code59 | at most 2.56 MHz | 2.106 MHz | typical |
 | osc_swing | at least 90% | 101.3% | fast |
-| step_0_1 | 0.3 to 1.0% | 0.716 to 0.865% | slow |
+| step_0_1 | 0.3 to 1.0% | 0.715 to 0.865% | slow |
 | step_31_32 | 0.3 to 1.0% | 0.704 to 0.774% | slow |
 | step_62_63 | 0.3 to 1.0% | 0.494 to 0.541% | slow |
-| search_error (the FSM's search on the fitted model) | within 0.6% | +0.077 to +0.282% | typical |
-| trimmed_error (transistors at the searched code) | within 1% | +0.066 to +0.234% | slow |
+| search_error (the FSM's search on the fitted model) | within 0.6% | +0.077 to +0.281% | typical |
+| trimmed_error (transistors at the searched code) | within 1% | +0.067 to +0.234% | slow |
 | vt_error | within 5% | -0.32 to +0.87% | fast |
-| model_agreement (every run the fit did not use) | within 0.4% | -0.118 to +0.069% | fast |
+| model_agreement (every run the fit did not use) | within 0.4% | -0.117 to +0.067% | fast |
 | range_code4, 40 samples | at least 2.56 MHz | 2.599 MHz | slow, sample 30 |
 | range_code59, 40 samples | at most 2.56 MHz | 2.494 MHz | fast, sample 38 |
 | cold_oscillates, 40 samples | every sample | every sample | slow, 1.08 V, -20 C |
@@ -59,14 +59,14 @@ The figures below come from the clean-clone CI run of commit 34b315b on 2026-12-
 | startup_enable | at most 10 us | 2.18 us | slow |
 | bias_start | at most 10 us | 2.25 us | slow |
 | duty | 45 to 55% | 50.5 to 51.6% | fast |
-| supply_current | at most 40 uA | 29.0 uA | typical |
+| supply_current | at most 40 uA | 29.1 uA | typical |
 | fsm_failures, 28 cases in Icarus | none | 0 | |
 | fsm_reset_unknowns | none | 0 | |
 | flow_violations | none | 0 | |
 | flow_setup_slack, slow and fast libraries, 5% derate | at least 0 ns | 19.6 ns | |
 | flow_hold_slack | at least 0 ns | 0.117 ns | |
 | drift (stretch) | within 2% | -0.49 to +0.81% | fast |
-| jitter (stretch, estimate from .noise) | at most 150 ps | 129 ps | slow |
+| jitter (stretch, estimate from .noise) | at most 150 ps | 130 ps | slow |
 
 The design's own rows, in the same run, are below.
 
@@ -79,11 +79,11 @@ The design's own rows, in the same run, are below.
 | bias_headroom | at least 0.1 V | 0.318 V | slow |
 | duty_mismatch, 40 samples of the cold mismatch runs | 45 to 55% | 48.5 to 53.1% | slow, 1.08 V, -20 C |
 | supply_coefficient_code0, kv fitted by the trim bench at 27 C | within 0.06 per volt | 0.0218 to 0.0332 per volt | fast |
-| supply_coefficient_code62 | within 0.06 per volt | 0.0130 to 0.0273 per volt | fast |
+| supply_coefficient_code62 | within 0.06 per volt | 0.0130 to 0.0272 per volt | fast |
 | saturation_margin, ring tail and cascode V_DS - V_DSsat, code 63 | at least 50 mV at 1.08 V | 67.5 mV | fast, 1.08 V |
-| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.635 to 0.816% | slow |
-| delivered_model_agreement, the recorded parameter sets in tests/cases against every run of the trim bench | within 0.4% | -0.118 to +0.069% | fast |
-| fit_step_31_32, from the fit bench's code terms, the bit-5 fault's target | 0.3 to 1.0% at typical | 0.774% | typical |
+| model_step_31_32, from the trim bench's code terms | 0.3 to 1.0% | 0.636 to 0.816% | slow |
+| delivered_model_agreement, the recorded parameter sets in tests/cases against every run of the trim bench | within 0.4% | -0.118 to +0.068% | fast |
+| fit_step_31_32, from the fit bench's code terms, the bit-5 fault's target | 0.3 to 1.0% at typical | 0.772% | typical |
 | enlow_clk | at most 10% of vdd | 0.0001% | fast |
 | enlow_current | at most 100 nA | 161 nA, missed and pending | fast |
 | standby_current, last 1 us of a 3 us standby | at most 8 uA | 4.59 uA | fast |
@@ -112,28 +112,29 @@ Three records come from make targets outside CI, each named with its own run. `m
 
 ### 3.1 Simulation time
 
-The CI run above took 30.2 minutes on 8 cores and 153.0 CPU minutes (user 151.8 and system 1.2 of `time bash .ci/run`), with nothing else running on the machine. That is 15% under the budget of 180 CPU minutes, not the 20% aimed at. It ran the same 502 transients, 4792 us in all, as the clean-clone CI runs of commits d77a641 and 3db30d7, which took 150.6 and 173.1 CPU minutes on the same machine, so the run lies between 4% and 16% under the bound with the machine's state. The table below shows where the time went in the three runs. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
+The CI run above took 37.5 minutes on 8 cores and 184.4 CPU minutes (user 182.9 and system 1.5 of `time bash .ci/run`), with nothing else running on the machine. That is 2.4% over the budget of 180 CPU minutes and 7.5 minutes over the 30 aimed at, so on this machine the CI misses its budget. It ran the same 502 transients, 4792 us in all, as the clean-clone CI runs of commits 34b315b and d924b86, which took 153.0 and 140.8 CPU minutes on an earlier machine, and each of its large parts below took 18 to 23% longer than in the run of 34b315b. On this machine the osc bench at typical took 31.6 to 35.2 s of user time in three runs each of commits d924b86 and 667d8fc side by side (`signoff sim signoff/bluro.toml osc --corner tt`), so the substrate ties and the latch-up check do not account for the rise. The table below shows where the time went in this run and in the two before it that have a table. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
 
-| Part | Transients | Simulated (us) | CPU minutes, 34b315b | CPU minutes, d77a641 | CPU minutes, 3db30d7 |
+| Part | Transients | Simulated (us) | CPU minutes, 667d8fc | CPU minutes, 34b315b | CPU minutes, d77a641 |
 |---|---:|---:|---:|---:|---:|
-| mc_range | 160 | 852 | 31.2 | 31.7 | 36.7 |
-| mc_cold | 80 | 772 | 31.2 | 28.5 | 31.3 |
-| trim | 123 | 644 | 24.9 | 24.3 | 28.3 |
-| phases | 12 | 388 | 21.2 | 21.2 | 23.1 |
-| startup | 12 | 396 | 11.9 | 11.9 | 15.6 |
-| steps | 18 | 96 | 3.4 | 3.8 | 4.0 |
-| enlow | 6 | 120 | 4.1 | 4.0 | 5.6 |
-| osc, current, duty | 14 | 74 | 2.7 | 2.7 | 3.0 |
-| fit | 8 | 38 | 1.7 | 1.6 | 2.2 |
-| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 2.7 | 2.9 | 3.4 |
-| fsm, flow | 0 | 0 | 2.7 | 3.2 | 4.1 |
-| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.3 | 1.3 | 1.5 |
-| bias configuration (bias bench, DRC, LVS) | 6 | 249 | 0.7 | 0.6 | 0.6 |
-| buffer configuration (duty bench, DRC, LVS) | 6 | 32 | 1.0 | 1.0 | 1.0 |
-| fault latch_clear_phase | 4 | 129 | 7.0 | 6.8 | 7.1 |
-| fault trim_bit5_plate (core step and fit) | 20 | 113 | 3.9 | 4.0 | 4.0 |
-| faults bias_no_startup, fsm_farther, layout_load_short | 12 | 498 | 1.5 | 1.3 | 1.4 |
-| Total | 502 | 4792 | 153.0 | 150.6 | 173.1 |
+| mc_range | 160 | 852 | 37.6 | 31.2 | 31.7 |
+| mc_cold | 80 | 772 | 37.3 | 31.2 | 28.5 |
+| trim | 123 | 644 | 29.4 | 24.9 | 24.3 |
+| phases | 12 | 388 | 26.0 | 21.2 | 21.2 |
+| startup | 12 | 396 | 14.2 | 11.9 | 11.9 |
+| steps | 18 | 96 | 3.7 | 3.4 | 3.8 |
+| enlow | 6 | 120 | 4.5 | 4.1 | 4.0 |
+| osc, current, duty | 14 | 74 | 3.2 | 2.7 | 2.7 |
+| fit | 8 | 38 | 1.8 | 1.7 | 1.6 |
+| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 3.3 | 2.7 | 2.9 |
+| fsm, flow | 0 | 0 | 3.0 | 2.7 | 3.2 |
+| core configuration (core bench, DRC, LVS) | 6 | 39 | 2.1 | 1.3 | 1.3 |
+| bias configuration (bias bench, DRC, LVS) | 6 | 249 | 0.8 | 0.7 | 0.6 |
+| buffer configuration (duty bench, DRC, LVS) | 6 | 32 | 1.7 | 1.0 | 1.0 |
+| fault latch_clear_phase | 4 | 129 | 8.9 | 7.0 | 6.8 |
+| fault trim_bit5_plate (core step and fit) | 20 | 113 | 4.8 | 3.9 | 4.0 |
+| faults bias_no_startup, fsm_farther, layout_load_short | 12 | 498 | 1.8 | 1.5 | 1.3 |
+| fault core_cascode_tie and its latch-up check on the clean copy | 0 | 0 | 0.2 | | |
+| Total | 502 | 4792 | 184.4 | 153.0 | 150.6 |
 
 Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the fit bench's model step at typical and by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which take trtol 4 (Design failures, 9.6), and the trim bench runs its points one at a time.
 

@@ -69,22 +69,22 @@ The process corners are those of the kit: typical (tt), slow (ss MOS with the sl
 
 ## 5 Electrical characteristics
 
-The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit 34b315b (`signoff run signoff/bluro.toml`), in which the bias, core and buffer are extracted from their layouts and the wiring between them is an estimate. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in its run on commit ac10793 (`signoff sim signoff/bluro.toml trim`). The trim bench of the CI run fitted the same sets again, digit for digit, so both agreement rows are for the recorded sets and their figures are equal. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
+The table below gives each characteristic from transistors and from the model where each exists. The transistor column comes from the clean-clone CI run of commit 667d8fc (`signoff run signoff/bluro.toml`), in which the bias, core and buffer are extracted from their layouts and the wiring between them is an estimate. The model column evaluates the real-number model with the parameter sets recorded in tests/cases, which the trim bench fitted in its run on commit ac10793 (`signoff sim signoff/bluro.toml trim`). The trim bench of the CI run fitted sets of its own, whose f0 lies within 0.001% and whose capacitance terms c0 to c5 lie within 0.08% of the recorded sets', so the first agreement row is for that run's fit and the second for the recorded sets. The transistor runs used the settings of the README's simulation time section. A figure is the worst over tt, slow and fast, or the range for a characteristic with two limits, at the corner's own supply and temperature unless the conditions say otherwise.
 
 | Characteristic | Conditions | Limit | Transistors | Model |
 |---|---|---|---|---|
 | Frequency, code 4 | tt, 1.2 V, 27 C | at least 2.56 MHz | 2.994 MHz | 2.991 MHz (a fitted point) |
 | Frequency, code 59 | tt, 1.2 V, 27 C | at most 2.56 MHz | 2.106 MHz | 2.106 MHz |
-| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.716 to 0.865% | 0.710 to 0.864% |
+| Step, code 0 to 1 | 1.2 V, 27 C | 0.3 to 1.0% | 0.715 to 0.865% | 0.710 to 0.864% |
 | Step, code 31 to 32 | 1.2 V, 27 C | 0.3 to 1.0% | 0.704 to 0.774% | 0.635 to 0.816% |
 | Step, code 62 to 63 | 1.2 V, 27 C | 0.3 to 1.0% | 0.494 to 0.541% | 0.495 to 0.590% |
-| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | +0.077 to +0.282% |
-| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | +0.066 to +0.234% | |
+| Search error, model frequency at the searched code | 1.2 V, 27 C | within 0.6% | | +0.077 to +0.281% |
+| Trimmed error, at the searched code | 1.2 V, 27 C | within 1% | +0.067 to +0.234% | |
 | Trimmed frequency against 2.56 MHz | 1.08 to 1.32 V, -20 to 85 C | within 5% | -0.32 to +0.87% | |
 | Drift against the 1.2 V, 27 C value (stretch) | 1.08 to 1.32 V, -20 to 85 C | within 2% | -0.49 to +0.81% | |
 | Supply coefficient kv, fitted at codes 0 and 62 | 27 C | within 0.06 per volt (own limit) | 0.013 to 0.033 per volt | |
-| Model against transistors, same code | every run of the trim bench that the fit did not use | within 0.4% | | -0.118 to +0.069% |
-| Recorded parameter sets against transistors, same code | every run of the trim bench, code 0 at each corner's own supply and temperature among them | within 0.4% (own limit) | | -0.118 to +0.069% |
+| Model against transistors, same code | every run of the trim bench that the fit did not use | within 0.4% | | -0.117 to +0.067% |
+| Recorded parameter sets against transistors, same code | every run of the trim bench, code 0 at each corner's own supply and temperature among them | within 0.4% (own limit) | | -0.118 to +0.068% |
 | Code 4, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at least 2.56 MHz | 2.599 MHz | |
 | Code 59, 40 mismatch samples | slow and fast, 1.2 V, 27 C | at most 2.56 MHz | 2.494 MHz | |
 | Oscillation, 40 mismatch samples, codes 0 and 63 | slow, 1.08 V, -20 C | every sample | every sample | |
@@ -92,7 +92,7 @@ The table below gives each characteristic from transistors and from the model wh
 | Full swing after en | codes 0 and 63 | at most 10 us | 2.18 us | |
 | Duty cycle | codes 0 and 63 | 45 to 55% | 50.5 to 51.6% | |
 | Duty cycle, 40 mismatch samples | slow, 1.08 V, -20 C, codes 0 and 63 | 45 to 55% | 48.5 to 53.1% | |
-| Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 29.0 uA | |
+| Supply current, without the trim logic | tt, 1.2 V, 27 C | at most 40 uA | 29.1 uA | |
 | Standby current, last 1 us of a 3 us standby | tt, 1.2 V, 27 C | at most 4 uA | 3.05 uA | |
 | Standby current, last 1 us of a 3 us standby | every corner | at most 8 uA | 4.59 uA | |
 | Full swing after stby falls | codes 0 and 63 | at most 1 us | 0.62 us | |
@@ -100,7 +100,7 @@ The table below gives each characteristic from transistors and from the model wh
 | Supply current with en low | stopped on either clk edge | at most 100 nA (own limit) | 161 nA, not met | |
 | clk level with en low | stopped on either clk edge | at most 10% of vdd (own limit) | 0.0001% | |
 | Tail and cascode saturation margin | code 63, 1.08 V | at least 50 mV (own limit) | 67.5 mV | |
-| Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | 129 ps | |
+| Period jitter, estimate from .noise of the delay cell (stretch) | | at most 150 ps | 130 ps | |
 
 The trimmed code was 26 at tt, 7 at slow and 52 at fast. The supply coefficient is fitted by the trim bench at 27 C from runs at 1.08 and 1.32 V at codes 0 and 62, and it stays under 0.034 per volt because the bias pair's drains and the tails' drains are held off the rail. The power-down current is largest at fast, 85 C and 1.32 V, and misses the project's own row there (section 7). The jitter figure is an estimate: ngspice has no periodic noise analysis, so the output noise of one delay cell at its crossing point from .noise is divided by the slope there and scaled by the square root of six transitions a period. It meets the stretch row, as does the drift. The frequency is counted at the ring's differential crossings, which clk follows one for one. The trim bench starts the off trim plates at their running level and reads settled frequencies, while the other benches start them at 0 V, and their runs of 13 periods read up to 0.3% above the settled frequency at low codes (Design failures, 8.7 and 11.1).
 
@@ -132,11 +132,11 @@ Start and load are ignored while a trim runs, and a reset at any time returns th
 
 ## 7 Standby and power-down
 
-The macro has three states, set by en and stby as below. The currents and wake-up times are the worst over the corners in the CI run of section 5 (34b315b), at codes 0 and 63.
+The macro has three states, set by en and stby as below. The currents and wake-up times are the worst over the corners in the CI run of section 5 (667d8fc), at codes 0 and 63.
 
 | en | stby | State | Bias | Ring and buffer | clk | Supply current | Wake-up to full swing |
 |---|---|---|---|---|---|---|---|
-| 1 | 0 | run | running | running | clock | 29.0 uA at typical | |
+| 1 | 0 | run | running | running | clock | 29.1 uA at typical | |
 | 1 | 1 | standby | running, nbias branch off | stopped, rail closed | low | 3.05 uA at typical, 4.59 uA at most | 0.62 us after stby falls |
 | 0 | x | power-down | off | stopped, rail open | low | 11.3 nA at typical, 161 nA at most | 2.18 us after en rises |
 
@@ -168,7 +168,7 @@ The buffer is drawn by layout/bluro_buffer.py in two rows of transistor pairs th
 
 Each block has its own sign-off configuration (signoff/bluro_bias.toml, signoff/bluro_buffer.toml and signoff/bluro_core.toml), which runs DRC, LVS and extraction and one row on that block. The kit's main DRC deck holds the latch-up rule LU.b to whole active shapes, so `make latchup` holds each part of every block's active to LU.a and LU.b (each part of P+ active in an n-well within 20 um of a tie of that well, and of N+ active in the substrate within 20 um of a substrate tie), and all three blocks pass it. Every block labels its ports and the inner nets that the benches probe on Metal2. The wiring between the blocks is still an estimate, the 10 fF on each buffer input in cir/bluro.spice.
 
-The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.117 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), and it holds 628 cells, from the flow bench of the clean-clone CI run of commit 34b315b.
+The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.117 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), and it holds 628 cells, from the flow bench of the clean-clone CI run of commit 667d8fc.
 
 ## 9 Integration views
 
@@ -188,6 +188,6 @@ f = f0 (1 + kv dV + kv2 dV^2) (1 + k1 dT + k2 dT^2) (1 + kvt dV dT + kvtt dV dT^
 x = sum of b_i c_i over the six bits,  dV = V - 1.2,  dT = T - 27
 ```
 
-Here b_i is bit i of the code and c_i the capacitance of bit i relative to the code-0 load, and each supply and temperature coefficient k stands for k + kx x, so the law moves with the switched load. At each corner the trim bench fits f0, c0 to c5 and a5 from code 0, the six single-bit codes and code 62 at 1.2 V and 27 C, and the law at codes 0 and 62 from runs at 1.08 and 1.32 V (27 C), -20 and 85 C (1.2 V), 1.26 V with 85 C and 1.14 V with -20 C. Its runs start the off trim plates at their running level, so the model gives the settled frequency. The recorded sets agree with all 117 transistor runs of that bench within -0.118 to +0.069% (section 5), and every sign-off run holds them to 0.4% of the bench's runs in the row delivered_model_agreement. The model's ports are real vdd and temp, en, stby, trim[5:0] and clk. Outside 1.08 to 1.32 V or -20 to 85 C it reports an error and drives clk to x. Its first clk edge after en comes wake_pd after en rises, the time to the first rising edge, while full swing after a supply ramp takes the start-up time of section 5.
+Here b_i is bit i of the code and c_i the capacitance of bit i relative to the code-0 load, and each supply and temperature coefficient k stands for k + kx x, so the law moves with the switched load. At each corner the trim bench fits f0, c0 to c5 and a5 from code 0, the six single-bit codes and code 62 at 1.2 V and 27 C, and the law at codes 0 and 62 from runs at 1.08 and 1.32 V (27 C), -20 and 85 C (1.2 V), 1.26 V with 85 C and 1.14 V with -20 C. Its runs start the off trim plates at their running level, so the model gives the settled frequency. The recorded sets agree with all 117 transistor runs of that bench within -0.118 to +0.068% (section 5), and every sign-off run holds them to 0.4% of the bench's runs in the row delivered_model_agreement. The model's ports are real vdd and temp, en, stby, trim[5:0] and clk. Outside 1.08 to 1.32 V or -20 to 85 C it reports an error and drives clk to x. Its first clk edge after en comes wake_pd after en rises, the time to the first rising edge, while full swing after a supply ramp takes the start-up time of section 5.
 
 The macro has no Liberty view, because it is an analog oscillator. Its timing toward the logic is the clk period of section 5.
