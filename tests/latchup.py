@@ -18,9 +18,10 @@
 # straight for LU.b and inside its own well for LU.a; the circle is drawn
 # inside the true one, so the distance counted is never longer than drawn.
 #
-# Prints one line a rule, 'LU.b 3 (84.81, 18.60) ...' with the centre of
+# Prints one line a rule, 'LU.b 3 (84.81, 18.09) ...' with the centre of
 # each flagged part, and exits 1 when a rule is broken, 2 when the check
-# cannot run: a missing file or cell, or a cell with no N+Activ at all.
+# cannot run: a missing file or cell, or a cell with no N+Activ in the
+# substrate.
 
 import math
 import sys

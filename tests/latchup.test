@@ -57,9 +57,11 @@ test latchup-well-tie {a pSD tie inside an NWell is no substrate tie, and is P+ 
     check $cases well_tie
 } -result [list 1 "LU.a 1 (15.39, 0.50)\nLU.b 1 (5.00, 0.50)"]
 
-test latchup-two {two far strips are both flagged, left to right, whichever was drawn first} -body {
-    check $cases two
-} -result [list 1 "LU.a 0\nLU.b 2 (5.00, 0.50) (65.00, 0.50)"]
+foreach name {two two_reversed} {
+    test latchup-$name "two far strips are both flagged, left to right, in cell $name" -body {
+        check $cases $name
+    } -result [list 1 "LU.a 0\nLU.b 2 (5.00, 0.50) (65.00, 0.50)"]
+}
 
 test latchup-well-near {a well tie 19 um from the far end of a P+ strip passes} -body {
     check $cases well_near

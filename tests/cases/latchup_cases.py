@@ -71,11 +71,12 @@ nplus(cell, 0, 10)
 tie(cell, 15)
 rect(cell, NWELL, 14, -1, 17, 2)
 
-# two strips far from the one tie, the right one drawn first
-cell = case('two')
-nplus(cell, 60, 70)
-nplus(cell, 0, 10)
-tie(cell, 35)
+# two strips far from the one tie, drawn in both orders
+for name, strips in (('two', ((60, 70), (0, 10))), ('two_reversed', ((0, 10), (60, 70)))):
+    cell = case(name)
+    for x0, x1 in strips:
+        nplus(cell, x0, x1)
+    tie(cell, 35)
 
 # LU.a: P+ in a 50 um NWell with its well tie 19 or 21 um from the strip's
 # far end, and P+ with a well tie 5 um off its end in a second well; an N+
