@@ -38,7 +38,7 @@ The macro `bluro` (cir/bluro.spice) has the pins listed below. Logic levels are 
 
 ## 3 Results
 
-The figures below come from the clean-clone CI run of commit 667d8fc on 2026-12-24 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The eight planted faults were caught and the 283 own tests passed. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the clean-clone CI run of commit 34b315b, before the core's substrate ties beside the cascodes (Design failures, 10.7), no frequency, step, time, current or duty cycle moved by more than 0.13% of its value, the trimmed codes and the flow's figures are unchanged, and the rows near zero and the figures that the trim and fit benches fit moved by up to 2.5% of their own size. Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
+The figures below come from the clean-clone CI run of commit 667d8fc on 2026-12-24 (`bash .ci/run` with an empty HOME, which runs `make test`). `signoff run signoff/bluro.toml` ended SIGNOFF OPEN, because the power-down current misses the project's own row at fast and stands in signoff/pending. The configurations of the drawn bias, buffer and core each ended SIGNOFF PASS. The eight planted faults were caught and the 283 own tests passed. The clean-clone CI run of commit 12ebca4, which adds one own test, gave the same table digit for digit, caught the same faults and passed its 284 own tests. In `signoff run signoff/bluro.toml` the bias, core and buffer are extracted from their layouts (capacitance only), and the wiring between them is an estimate, 10 fF on each buffer input. signoff labels such a run "on the schematic" because the benches' kit cells are schematics. Each figure is the worst over the corners and mismatch samples, or the range for a row with two limits. doc/results.md holds signoff's whole table of that run. Against the clean-clone CI run of commit 34b315b, before the core's substrate ties beside the cascodes (Design failures, 10.7), no frequency, step, time, current or duty cycle moved by more than 0.13% of its value, the trimmed codes and the flow's figures are unchanged, and the rows near zero and the figures that the trim and fit benches fit moved by up to 2.5% of their own size. Against the clean-clone CI run of commit ecd9728, before the bias and buffer were drawn, code 4 at typical fell from 3.001 to 2.994 MHz and the duty cycle rose by about 0.8 points (Design failures, 10.6).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -112,29 +112,29 @@ Three records come from make targets outside CI, each named with its own run. `m
 
 ### 3.1 Simulation time
 
-The CI run above took 37.5 minutes on 8 cores and 184.4 CPU minutes (user 182.9 and system 1.5 of `time bash .ci/run`), with nothing else running on the machine. That is 2.4% over the budget of 180 CPU minutes and 7.5 minutes over the 30 aimed at, so on this machine the CI misses its budget. It ran the same 502 transients, 4792 us in all, as the clean-clone CI runs of commits 34b315b and d924b86, which took 153.0 and 140.8 CPU minutes on an earlier machine, and each of its large parts below took 18 to 23% longer than in the run of 34b315b. On this machine the osc bench at typical took 31.6 to 35.2 s of user time in three runs each of commits d924b86 and 667d8fc side by side (`signoff sim signoff/bluro.toml osc --corner tt`), so the substrate ties and the latch-up check do not account for the rise. The table below shows where the time went in this run and in the two before it that have a table. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
+The last CI run, of commit 12ebca4, took 35.7 minutes on 8 cores and 179.3 CPU minutes (user 177.9 and system 1.4 of `time bash .ci/run`), with nothing else running on the machine. That is 0.4% under the budget of 180 CPU minutes, not the 20% aimed at, and 5.7 minutes over the 30 aimed at. The run of commit 667d8fc above took 37.5 minutes and 184.4 CPU minutes (user 182.9 and system 1.5), 2.4% over the budget, so on this machine the CI lies at its budget. Both ran the same 502 transients, 4792 us in all, as the clean-clone CI runs of commits 34b315b and d924b86, which took 153.0 and 140.8 CPU minutes on an earlier machine, and each large part below (mc_range, mc_cold, trim, phases and startup) took 11 to 24% longer in them than in the run of 34b315b. On this machine the osc bench at typical took 31.6 to 35.2 s of user time in three runs each of commits d924b86 and 667d8fc side by side (`signoff sim signoff/bluro.toml osc --corner tt`), so the substrate ties and the latch-up check do not account for the rise. The table below shows where the time went in the three runs. It is made by `make cpu-table` on each run's tree, which reads the start and end of every one-thread ngspice run and every other command from its log, and shares the run's measured CPU minutes over the parts in that proportion.
 
-| Part | Transients | Simulated (us) | CPU minutes, 667d8fc | CPU minutes, 34b315b | CPU minutes, d77a641 |
+| Part | Transients | Simulated (us) | CPU minutes, 12ebca4 | CPU minutes, 667d8fc | CPU minutes, 34b315b |
 |---|---:|---:|---:|---:|---:|
-| mc_range | 160 | 852 | 37.6 | 31.2 | 31.7 |
-| mc_cold | 80 | 772 | 37.3 | 31.2 | 28.5 |
-| trim | 123 | 644 | 29.4 | 24.9 | 24.3 |
-| phases | 12 | 388 | 26.0 | 21.2 | 21.2 |
-| startup | 12 | 396 | 14.2 | 11.9 | 11.9 |
-| steps | 18 | 96 | 3.7 | 3.4 | 3.8 |
-| enlow | 6 | 120 | 4.5 | 4.1 | 4.0 |
-| osc, current, duty | 14 | 74 | 3.2 | 2.7 | 2.7 |
-| fit | 8 | 38 | 1.8 | 1.7 | 1.6 |
-| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 3.3 | 2.7 | 2.9 |
-| fsm, flow | 0 | 0 | 3.0 | 2.7 | 3.2 |
-| core configuration (core bench, DRC, LVS) | 6 | 39 | 2.1 | 1.3 | 1.3 |
-| bias configuration (bias bench, DRC, LVS) | 6 | 249 | 0.8 | 0.7 | 0.6 |
-| buffer configuration (duty bench, DRC, LVS) | 6 | 32 | 1.7 | 1.0 | 1.0 |
-| fault latch_clear_phase | 4 | 129 | 8.9 | 7.0 | 6.8 |
-| fault trim_bit5_plate (core step and fit) | 20 | 113 | 4.8 | 3.9 | 4.0 |
-| faults bias_no_startup, fsm_farther, layout_load_short | 12 | 498 | 1.8 | 1.5 | 1.3 |
-| fault core_cascode_tie and its latch-up check on the clean copy | 0 | 0 | 0.2 | | |
-| Total | 502 | 4792 | 184.4 | 153.0 | 150.6 |
+| mc_range | 160 | 852 | 36.3 | 37.6 | 31.2 |
+| mc_cold | 80 | 772 | 37.4 | 37.3 | 31.2 |
+| trim | 123 | 644 | 28.9 | 29.4 | 24.9 |
+| phases | 12 | 388 | 23.6 | 26.0 | 21.2 |
+| startup | 12 | 396 | 14.7 | 14.2 | 11.9 |
+| steps | 18 | 96 | 4.1 | 3.7 | 3.4 |
+| enlow | 6 | 120 | 4.5 | 4.5 | 4.1 |
+| osc, current, duty | 14 | 74 | 3.4 | 3.2 | 2.7 |
+| fit | 8 | 38 | 1.8 | 1.8 | 1.7 |
+| bias, gain, leak, buffer_dc, jitter, margin | 15 | 353 | 3.4 | 3.3 | 2.7 |
+| fsm, flow | 0 | 0 | 2.9 | 3.0 | 2.7 |
+| core configuration (core bench, DRC, LVS) | 6 | 39 | 1.6 | 2.1 | 1.3 |
+| bias configuration (bias bench, DRC, LVS) | 6 | 249 | 0.9 | 0.8 | 0.7 |
+| buffer configuration (duty bench, DRC, LVS) | 6 | 32 | 1.3 | 1.7 | 1.0 |
+| fault latch_clear_phase | 4 | 129 | 8.2 | 8.9 | 7.0 |
+| fault trim_bit5_plate (core step and fit) | 20 | 113 | 4.6 | 4.8 | 3.9 |
+| faults bias_no_startup, fsm_farther, layout_load_short | 12 | 498 | 1.5 | 1.8 | 1.5 |
+| fault core_cascode_tie and its latch-up check on the clean copy | 0 | 0 | 0.1 | 0.2 | |
+| Total | 502 | 4792 | 179.3 | 184.4 | 153.0 |
 
 Every row and sample is kept. A frequency run lasts thirteen periods of its code, estimated from the code and the corner. The cold mismatch runs end thirteen periods after 3.6 us and also give duty_mismatch. The bit-5 fault is caught by the fit bench's model step at typical and by the drawn core's two-run step bench. The solver runs at reltol 1e-3 and trtol 14 with a 3 ns maximum step, except the cold mismatch runs, which take trtol 4 (Design failures, 9.6), and the trim bench runs its points one at a time.
 
