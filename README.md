@@ -94,7 +94,7 @@ The design's own rows, in the same run, are below.
 
 Both stretch rows, drift and jitter, are met. signoff/pending lists what is not met or not built yet. The power-down current at fast is 161 nA against the project's row of 100 nA, since the stop latch's and wake logic's gates leak through their gates and gate-drain overlaps. Three attempts are recorded in runs/enlow_current and in Design failures, 9.5, the best of them 39.4 nA with thick-oxide gates, whose operating points ngspice could not find. The assembled macro's two rows have their locked limits copied, but its configuration does not exist yet. The planted faults and the rows that caught them were the bias start-up injector on the wrong node, in the schematic and the bias layout script (bias_start, 20.3 us at slow, and bias_block_start of the drawn bias's configuration, 20.3 us), the stop latch's clear on the wrong phase of the ring, in the schematic and the buffer layout script (whole_phase_typ, 2.1%), the FSM keeping the farther code (fsm_failures), one load segment shorted in the core layout script (LVS), the substrate ties beside the cascodes left out of the core layout script (the own latch-up check, three LU.b markers), and the bit-5 capacitor plate on vss in the schematic and the core layout script (fit_step_31_32, the model's step from code 31 to 32, -19.4%, and core_step_31_32 of the drawn core's configuration, -18.5 to -20.4%).
 
-Each drawn block is signed off by its own configuration in the same run, with zero DRC errors, an LVS match and one row on the extracted block. The kit's main DRC deck holds the latch-up rule LU.b to whole active shapes, so the own tests also run tests/latchup.py on each block, which finds every part of its active within 20 um of a tie (LU.a and LU.b). The table below lists the blocks. The pictures are drawn by `make layout-picture`.
+Each drawn block is signed off by its own configuration in the same run, with zero DRC errors, an LVS match and one row on the extracted block. The kit's main DRC deck holds the latch-up rule LU.b to whole active shapes, so the own tests also run tests/latchup.py on each block, which in both CI runs above found every part of each block's active within 20 um of a tie (LU.a and LU.b). The table below lists the blocks. The pictures are drawn by `make layout-picture`.
 
 | Block | Size | Row | Figure |
 |---|---|---|---|

@@ -166,7 +166,7 @@ The buffer is drawn by layout/bluro_buffer.py in two rows of transistor pairs th
 
 ![Drawn buffer](bluro_buffer.png)
 
-Each block has its own sign-off configuration (signoff/bluro_bias.toml, signoff/bluro_buffer.toml and signoff/bluro_core.toml), which runs DRC, LVS and extraction and one row on that block. The kit's main DRC deck holds the latch-up rule LU.b to whole active shapes, so `make latchup` holds each part of every block's active to LU.a and LU.b (each part of P+ active in an n-well within 20 um of a tie of that well, and of N+ active in the substrate within 20 um of a substrate tie), and all three blocks pass it. Every block labels its ports and the inner nets that the benches probe on Metal2. The wiring between the blocks is still an estimate, the 10 fF on each buffer input in cir/bluro.spice.
+Each block has its own sign-off configuration (signoff/bluro_bias.toml, signoff/bluro_buffer.toml and signoff/bluro_core.toml), which runs DRC, LVS and extraction and one row on that block. The kit's main DRC deck holds the latch-up rule LU.b to whole active shapes, so `make latchup` holds each part of every block's active to LU.a and LU.b (each part of P+ active in an n-well within 20 um of a tie of that well, and of N+ active in the substrate within 20 um of a substrate tie), and all three drawn blocks passed it in the own tests of the clean-clone CI runs of commits 667d8fc and 12ebca4. Every block labels its ports and the inner nets that the benches probe on Metal2. The wiring between the blocks is still an estimate, the 10 fF on each buffer input in cir/bluro.spice.
 
 The trim FSM is hardened by `make flow` on a die of 170 by 170 um with a 130 by 130 um core, routed with no violation. Its setup slack is 19.6 ns and its hold slack 0.117 ns at the slow and fast libraries with a 5% derate and clk constrained at 200 ns (code 0 at fast runs at about 257 ns), and it holds 628 cells, from the flow bench of the clean-clone CI run of commit 667d8fc.
 
